@@ -1,0 +1,48 @@
+PYTHON ?= python3
+STIM := build/stim
+
+.PHONY: all stimuli seq cosim test pytest signoff demo clean
+
+all: cells/ventap_array.spice seq cosim stimuli
+
+cells/ventap_array.spice: ventap/array_netlist.py ventap/coefficients.py
+	$(PYTHON) -m ventap.array_netlist > $@.tmp
+	mv $@.tmp $@
+
+stimuli: $(STIM)/.done
+$(STIM)/.done: benches/stimuli.py ventap/modulator.py ventap/stimulus.py
+	$(PYTHON) -m benches.stimuli $(STIM)
+	touch $@
+
+seq: build/ventap_seq_gates.spice
+
+build/ventap_seq_gates.spice: rtl/ventap_seq.sv flow/seq_synth.sh
+	mkdir -p build
+	sh flow/seq_synth.sh $@
+
+cosim: build/ventap_seq_cosim.so
+
+# vlnggen names its library after the first .v argument and exits 0 even
+# when verilator fails, hence the link and the final test
+build/ventap_seq_cosim.so: rtl/ventap_seq_cosim.sv rtl/ventap_seq.sv
+	rm -rf build/cosim
+	mkdir -p build/cosim
+	ln -s ../../rtl/ventap_seq_cosim.sv build/cosim/ventap_seq_cosim.v
+	cd build/cosim && ngspice vlnggen -- --top-module ventap_seq_cosim ventap_seq_cosim.v ../../rtl/ventap_seq.sv > vlnggen.log 2>&1
+	test -f build/cosim/ventap_seq_cosim.so
+	cp build/cosim/ventap_seq_cosim.so $@
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/ventap.toml
+
+demo: all
+	signoff sim signoff/ventap.toml stream --corner tt
+	$(PYTHON) -m benches.plot_stream build/signoff/ventap.sim.stream/spec/stream/tt doc/stream_spectrum_tt.png
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,24 @@
+"""Fails the power-down run on an operating-point fallback or a latch away from a rail."""
+
+import os
+import sys
+from pathlib import Path
+
+from ventap.benchdata import fell_back_to_transient_op, latch_faults, read_table
+
+folder = Path(os.environ["SIGNOFF_DIR"])
+log = folder / "run.log"
+if not log.is_file():
+    sys.exit(f"{log} is missing")
+if fell_back_to_transient_op(log.read_text()):
+    sys.exit("the operating point fell back to a transient one, so the state is not defined")
+
+header = (folder / "latches.txt").read_text().split("\n", 1)[0].split()
+names = [name for name in header if name.startswith("v(x")]
+_, columns = read_table(folder / "latches.txt", ["v(vdd)"] + names)
+faults = latch_faults({name: columns[name][-1] for name in names}, columns["v(vdd)"][-1])
+for name, level in faults:
+    print(f"latch {name} sits at {level:.3f} V, away from both rails", file=sys.stderr)
+print(f"latches_off_rail = {len(faults)}")
+if faults:
+    sys.exit(1)

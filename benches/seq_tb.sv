@@ -1,0 +1,190 @@
+`timescale 1ns / 1ps
+
+module seq_tb;
+
+    localparam realtime PERIOD = 3.90625ns;
+    int wake_cases[6] = '{0, 1, 20, 64, 240, 255};
+
+    logic       clk = 1'b0;
+    logic       clock_on = 1'b1;
+    logic       pd = 1'b0;
+    logic [7:0] wake_cycles = 8'd128;
+    logic       boost, mute, ready;
+
+    int failures = 0;
+    int unknowns = 0;
+    bit reset_seen = 1'b0;
+
+    // rising clock edges since the last release, and where each output moved
+    int edges = 0;
+    int boost_rise, boost_fall, mute_fall, ready_rise;
+    int boost_rises, gated_edges;
+
+    ventap_seq dut (
+        .clk(clk),
+        .pd(pd),
+        .wake_cycles(wake_cycles),
+        .boost(boost),
+        .mute(mute),
+        .ready(ready)
+    );
+
+    // clock on a fixed grid, held low while stopped
+    initial forever begin
+        #(PERIOD / 2);
+        clk = clock_on ? !clk : 1'b0;
+    end
+
+    always @(posedge clk) edges++;
+
+    always @(posedge boost) begin
+        boost_rise = edges;
+        boost_rises++;
+    end
+    always @(negedge boost) boost_fall = edges;
+    always @(negedge mute) mute_fall = edges;
+    always @(posedge ready) ready_rise = edges;
+    always @(posedge dut.gated_clk) if (ready) gated_edges++;
+
+    // unknown outputs, sampled every nanosecond once reset has been applied
+    initial forever begin
+        #1ns;
+        if (reset_seen) begin
+            if (unknown(boost)) unknowns++;
+            if (unknown(mute)) unknowns++;
+            if (unknown(ready)) unknowns++;
+            if (!unknown({mute, ready}) && mute == ready) fail("mute and ready are not complementary");
+        end
+    end
+
+    // Icarus 13 gets $isunknown of a concatenation wrong, so use the reduction
+    function automatic bit unknown(logic [2:0] value);
+        return (^value) === 1'bx;
+    endfunction
+
+    function automatic void fail(string message);
+        failures++;
+        $display("seq_tb: FAIL at %0.3f ns: %s (wake_cycles %0d)", $realtime, message, wake_cycles);
+    endfunction
+
+    task automatic expect_asleep(string when);
+        if (unknown({boost, mute, ready}))
+            fail($sformatf("unknown output %s", when));
+        else if (boost !== 1'b0 || mute !== 1'b1 || ready !== 1'b0)
+            fail($sformatf("not asleep %s: boost %b mute %b ready %b", when, boost, mute, ready));
+    endtask
+
+    task automatic clear_marks();
+        edges = 0;
+        boost_rise = -1;
+        boost_fall = -1;
+        mute_fall = -1;
+        ready_rise = -1;
+        boost_rises = 0;
+        gated_edges = 0;
+    endtask
+
+    // release mid-period, so that the first rising edge after it is edge 1
+    task automatic release_pd();
+        if (clock_on) @(negedge clk);
+        else #(PERIOD / 4);
+        clear_marks();
+        pd = 1'b0;
+    endtask
+
+    task automatic sleep(int clocks);
+        #(PERIOD * 0.3);
+        pd = 1'b1;
+        #1ps;
+        expect_asleep("right after pd rose");
+        repeat (clocks) @(posedge clk);
+        #(PERIOD * 0.1);
+        expect_asleep("with pd held high");
+    endtask
+
+    // boost from edge 3 for wake_cycles clocks, unmute and ready at edge wake_cycles + 5
+    task automatic check_wake(int cycles);
+        int unmute = cycles + 5;
+        repeat (unmute + 20) @(posedge clk);
+        #(PERIOD * 0.1);
+        if (cycles == 0) begin
+            if (boost_rises != 0) fail("boost rose with wake_cycles of 0");
+        end else begin
+            if (boost_rises != 1) fail($sformatf("boost rose %0d times", boost_rises));
+            if (boost_rise != 3) fail($sformatf("boost rose at edge %0d, not 3", boost_rise));
+            if (boost_fall - boost_rise != cycles)
+                fail($sformatf("boost lasted %0d clocks", boost_fall - boost_rise));
+        end
+        if (mute_fall != unmute) fail($sformatf("unmute at edge %0d, not %0d", mute_fall, unmute));
+        if (ready_rise != mute_fall) fail($sformatf("ready at edge %0d, mute fell at %0d", ready_rise, mute_fall));
+        if (boost !== 1'b0 || mute !== 1'b0 || ready !== 1'b1)
+            fail($sformatf("not awake: boost %b mute %b ready %b", boost, mute, ready));
+        if (gated_edges != 0) fail($sformatf("gated clock ran %0d edges after ready", gated_edges));
+    endtask
+
+    initial begin
+        // reset with the clock stopped
+        clock_on = 1'b0;
+        #2ns;
+        pd = 1'b1;
+        #1ps;
+        reset_seen = 1'b1;
+        expect_asleep("after reset with the clock stopped");
+        #20ns;
+        clock_on = 1'b1;
+        sleep(4);
+
+        // exact unmute clock
+        foreach (wake_cases[i]) begin
+            wake_cycles = 8'(wake_cases[i]);
+            release_pd();
+            check_wake(wake_cases[i]);
+            sleep(3);
+        end
+
+        // pd rising mid-boost, then a clean wake
+        wake_cycles = 8'd64;
+        release_pd();
+        repeat (30) @(posedge clk);
+        if (boost !== 1'b1) fail("no boost at edge 30");
+        sleep(5);
+        if (boost_rises != 1) fail("boost came back while pd was high");
+        release_pd();
+        check_wake(64);
+
+        // pd rising inside the synchronizer
+        sleep(3);
+        release_pd();
+        @(posedge clk);
+        sleep(2);
+        release_pd();
+        check_wake(64);
+
+        // pd rising with the clock stopped after ready, and a clock that starts late
+        wake_cycles = 8'd20;
+        clock_on = 1'b0;
+        #30ns;
+        sleep(0);
+        #50ns;
+        release_pd();
+        #100ns;
+        if (edges != 0) fail("clock edges while stopped");
+        expect_asleep("before the clock starts");
+        clock_on = 1'b1;
+        check_wake(20);
+
+        sleep(2);
+        $display("failures = %0d", failures);
+        $display("unknowns = %0d", unknowns);
+        $finish;
+    end
+
+    initial begin
+        #200us;
+        fail("watchdog");
+        $display("failures = %0d", failures);
+        $display("unknowns = %0d", unknowns);
+        $finish;
+    end
+
+endmodule

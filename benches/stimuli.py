@@ -1,0 +1,65 @@
+"""Writes the stimulus and initial-condition files that the benches include.
+
+Run by make as `python3 -m benches.stimuli build/stim`; every file it writes
+is generated and is rebuilt from this script."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from ventap import TAPS
+from ventap.stimulus import PERIOD_S, seeded_stream, write_bit_source
+
+STREAM_SEED = 1
+STREAM_PERIODS = 180
+STREAM_VDD = 1.2
+RECORD_FROM_PERIOD = 2
+
+# slave nodes of a delay-line flip-flop and their level when it holds a 1; the
+# master is left to follow its input, which it does while the clock is low
+FLOP_NODES = {"s": 1, "sb": 0}
+
+
+def flop_conditions(states, vdd_expression="vdd"):
+    """.ic lines that set each flip-flop of the named delay lines to a bit."""
+    lines = []
+    for prefix, bits in states:
+        for tap, bit in enumerate(bits):
+            for node, level in FLOP_NODES.items():
+                value = vdd_expression if level == bit else "0"
+                lines.append(f".ic v({prefix}.xff{tap}.{node})={{{value}}}")
+    return "\n".join(lines) + "\n"
+
+
+def main(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    zeros, ones = [0] * TAPS, [1] * TAPS
+
+    (folder / "impulse_ic.inc").write_text(flop_conditions([("xdut.xdline", ones)]))
+    # the wake bench also starts its gate line from 0 V
+    (folder / "wake_ic.inc").write_text(
+        flop_conditions([("xdut.xdline", ones)]) + ".ic v(xdut.xdac.vb)=0\n")
+    (folder / "pd_ic.inc").write_text(flop_conditions(
+        [("xa.xcore.xdline", ones), ("xb.xcore.xdline", zeros)]))
+
+    # the first TAPS bits are already in the delay line when the run starts
+    bits = seeded_stream(TAPS + STREAM_PERIODS, STREAM_SEED)
+    history, played = bits[:TAPS], bits[TAPS:]
+    (folder / "stream_ic.inc").write_text(flop_conditions(
+        [("xdut.xdline", history[::-1])]))
+    write_bit_source(folder / "stream_din.inc", "vdin", "din_src", "0", played,
+                     STREAM_VDD, delay=PERIOD_S / 2)
+    stop = PERIOD_S / 2 + STREAM_PERIODS * PERIOD_S
+    with open(folder / "stream_din.inc", "a") as handle:
+        handle.write(f".csparam stream_stop={stop:.6e}\n")
+        handle.write(f".csparam record_start={RECORD_FROM_PERIOD * PERIOD_S:.6e}\n")
+    np.savetxt(folder / "stream_bits.txt", played, fmt="%d",
+               header=f"seed {STREAM_SEED}, bit n is sampled at {PERIOD_S / 2:.6e} + n * period")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        sys.exit("usage: stimuli.py FOLDER")
+    main(sys.argv[1])

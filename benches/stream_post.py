@@ -1,0 +1,22 @@
+"""Error of the whole circuit against the designed filter of its stream."""
+
+import os
+from pathlib import Path
+
+import numpy as np
+
+from ventap.benchdata import read_table
+from ventap.spectra import stream_fit
+from ventap.stimulus import PERIOD_S
+
+# the stream is shorter than planned, so the fs/32 low-pass is shortened to fit
+LOWPASS_TAPS = 65
+
+bits = np.loadtxt("build/stim/stream_bits.txt", dtype=int)
+times, columns = read_table(Path(os.environ["SIGNOFF_DIR"]) / "stream.txt", ["out"])
+
+# outp - outn falls as units move to outp, so a 1 lowers it
+fit = stream_fit(times, -columns["out"], bits, start=PERIOD_S / 2, lowpass_taps=LOWPASS_TAPS)
+print(f"error_db = {fit.error_db:.2f}")
+print(f"gain_mv_per_unit = {1e3 * fit.gain:.4f}")
+print(f"delay_ns = {1e9 * fit.delay:.4f}")

@@ -1,0 +1,25 @@
+"""Wake-up time from the wake bench: the period-averaged differential output
+within 0.5% of its final value, measured from release."""
+
+import os
+from pathlib import Path
+
+from ventap.benchdata import moving_average, read_table, read_values, settling_time
+from ventap.stimulus import PERIOD_S
+
+BAND = 0.005
+LINE_BAND = 0.5e-3
+AFTER = 200e-9
+
+folder = Path(os.environ["SIGNOFF_DIR"])
+times, columns = read_table(folder / "wake.txt", ["out", "line"])
+(release,) = read_values(folder / "wake_final.txt", ["release"])
+
+averaged_times, averaged = moving_average(times, columns["out"], PERIOD_S)
+final = averaged[-1]
+wake = settling_time(averaged_times, averaged, final, BAND * abs(final), release, AFTER)
+line = settling_time(times, columns["line"], columns["line"][-1], LINE_BAND, release, 0)
+
+print(f"time_us = {1e6 * wake:.4f}")
+print(f"line_settled_us = {1e6 * line:.4f}")
+print(f"final_mv = {1e3 * final:.3f}")

@@ -1,0 +1,138 @@
+Design review
+=============
+
+The plan was reviewed against the specification before any circuit was
+designed, by reading and arithmetic. Each finding below names the case that
+failed, its severity, the fix that the plan or the circuit now carries, and
+the run or test that covers it. Severity is *high* where a limit of the
+specification would be missed, *medium* where a budget or a figure would be
+wrong without a limit being missed, and *low* otherwise. A finding marked
+*open* belongs to later work and is listed in ``signoff/pending``.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 33 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - iref was the only current, so a boost copied from the gate line could
+       not charge it faster than iref less the diode current. Unit current
+       came within 0.5% only after 0.7 to 1.25 us at ss_cold.
+     - high
+     - The gate line stays biased through power-down from the reference,
+       which costs the rail nothing, and the units stop at their switches.
+       The line then recovers from the wake kick with the input stack's own
+       time constant (81 to 108 ns).
+     - ``wake`` bench at every corner, which also prints ``line_settled_us``
+   * - R2
+     - The wake budget was written in line voltage. 0.2% of line voltage is
+       0.7 to 1.1% of unit current.
+     - medium
+     - The band is 0.5% of the period-averaged differential output, and the
+       line is watched to 0.5 mV.
+     - ``wake`` bench
+   * - R3
+     - Bias-line noise was modelled as additive, which reads 68.4 dB at
+       all-ones and 83.6 dB at a balanced code.
+     - high
+     - open: the model applies bias-line noise as a gain multiplier.
+     - ``model`` bench (not built)
+   * - R4
+     - The SNDR budget did not add up (quantizer 85.4 dB, not 95; stack gain
+       noise; edge asymmetry).
+     - high
+     - open: budget rewritten in the plan; the model bench will check it.
+     - ``model`` bench (not built)
+   * - R5
+     - An SNDR record that includes the muted start or an empty delay line
+       reads 45 to 54 dB on a good design.
+     - medium
+     - The SNDR measure discards a lead-in, windows with Blackman-Harris and
+       sums a fixed set of signal bins.
+     - ``tests/test_spectra.py`` (known answer on a pure modulator stream)
+   * - R6
+     - A switch-gate crossing near 0.8 V drops the common-source node by
+       0.37 V on an edge, a 1.4% charge error a transition.
+     - high
+     - The drivers cross the switch gates high. The common-source node's
+       excursion is printed by the impulse bench.
+     - ``impulse.cs_step_mv`` at every corner
+   * - R7
+     - Headroom was checked at the output instead of the common-source node.
+     - high
+     - The source runs near gm/Id of 10 and the cascode in weak inversion.
+     - ``impulse.fullscale_ua`` at ss_cold
+   * - R8
+     - The power-down bench had no defined state: latches could sit at
+       mid-rail or the operating point could fall back to a transient one.
+     - high
+     - Flip-flops are set by initial conditions to all ones and all zeros,
+       the clock is stopped, the worst copy is printed, and the run fails on
+       a fallback or a latch node more than 10% of vdd from a rail.
+     - ``pd`` bench
+   * - R9
+     - Muted units in power-down leak 1 to 2 uA through on switches.
+     - high
+     - In power-down the drivers pull both switch gates low.
+     - ``pd`` bench at ff_hot
+   * - R10
+     - wake_cycles edges were undefined (255 past 1 us, 0 wrapping to 256).
+     - medium
+     - Unmute comes wake_cycles + 4 clocks after release, 0 means no boost.
+     - ``benches/seq.sh`` at 0, 1, 20, 64, 240 and 255, pd mid-boost and a
+       late clock
+   * - R11
+     - d_cosim bridges at their defaults give 1.0 V outputs and 1 ns delays.
+     - high
+     - Bridges at vdd and vdd/2 with 1 ps delays, and the sequencer's
+       outputs enter through kit buffer cells.
+     - ``wake`` bench
+   * - R12
+     - CI time was a quarter of the real cost.
+     - medium
+     - Transients start from settled states, the stream plays 520 periods,
+       the impulse 51, and each bench's length follows the measured cost.
+     - run-time table of the README
+   * - R13
+     - The model could not see tap skew.
+     - medium
+     - open: the model takes one delay a tap.
+     - ``model`` bench (not built)
+   * - R14
+     - Active power was under-budgeted.
+     - medium
+     - Budget 1.3 mW, and the sequencer gates its own clock once ready.
+     - ``stream.power_mw``
+   * - R15
+     - The load pole at ff_hot is shorter than assumed.
+     - low
+     - The stopband budget starts from 43.5 dB at ff_hot.
+     - ``impulse.stopband_db`` at ff_hot
+   * - R16
+     - A kind analog configuration cannot include the locked limits.
+     - medium
+     - open: the drawn array gets its own configuration.
+     - not built
+   * - R17
+     - A sampled FIR of 192 symmetric integer units reaches only 38.6 dB.
+     - high
+     - The weights are designed against the held response (41.08 dB).
+     - ``tests/test_coefficients.py``, ``impulse.stopband_db``
+   * - R18
+     - Switch gates crossing low would turn both NMOS switches off at an edge.
+     - high
+     - The driver's cross-coupled stage crosses low and its output inverters
+       make the switch gates cross high.
+     - ``impulse.cs_step_mv``
+   * - R19
+     - The two-branch Sooch variant needs more than 1.08 V.
+     - high
+     - The single-line form, all gates on one line, draws nothing from vdd.
+     - ``impulse.fullscale_ua`` and ``wake`` at ss_cold

@@ -1,0 +1,46 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, with its cause and the fix or
+the reason it stands.
+
+Gate-line kick at wake-up exceeds its budget
+--------------------------------------------
+
+In power-down every unit's source and cascode conduct with no drain voltage,
+so their channels are fully inverted. When mute raises both switch gates the
+channels give that charge back to the gate line, which jumps by 148 mV at
+ss_cold, 185 mV at tt and 227 mV at ff_hot against a budget of 0.1 V
+(block run of the array and bias with ideal gate drive, schematic). The line
+needs 437 to 633 ns to come back within 0.5 mV. The plan's estimate of half
+an overdrive was too low for these devices. No fix yet: the default boost of
+128 clocks still hides most of the recovery, and the wake row is judged by
+the ``wake`` bench.
+
+Power-down leakage of the array exceeds its budget
+--------------------------------------------------
+
+The 384 off switches leak 0.33 uA at ff_hot against a budget of 0.15 uA
+(block run, schematic). Longer switches leak more in this kit, because the
+threshold falls with length, and a narrower switch (0.2 um, 0.16 uA) would
+still miss. The 2 uA limit of the whole IP is judged by the ``pd`` bench.
+
+Series noise filter removed from the bias
+-----------------------------------------
+
+The plan's series RC filter on the gate line adds its own kT/C noise, about
+27 uV rms at 85 C, nearly all of it in band, which is about 8 dB worse than
+the mirror's own noise without a filter. The filter was removed, so boost no
+longer has a device to short, and no way was found for boost to speed the
+line without moving its settled value. boost stays a pin of the bias block
+with nothing behind it, and the sequencer's boost interval is only the
+settling time before unmute.
+
+Device count sets the simulation cost
+-------------------------------------
+
+The kit's PSP model costs about 13 us a device evaluation here, so the whole
+circuit costs far more per clock period than the plan assumed. The dummy
+ring, whose every terminal is on vss, was taken out of the simulated array
+netlist (the layout still draws it), and the benches cap the time step at
+200 ps instead of tying it to the print step.

@@ -1,0 +1,96 @@
+import numpy as np
+import pytest
+
+from ventap.benchdata import (fell_back_to_transient_op, latch_faults, moving_average,
+                              periodic_difference, read_table, read_values, settling_time)
+
+
+def write(tmp_path, name, text):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def test_read_table_columns(tmp_path):
+    path = write(tmp_path, "t.txt", "time a b\n0 1 2\n1e-9 3 4\n2e-9 5 6\n")
+    times, columns = read_table(path, ["b", "a"])
+    assert np.allclose(times, [0, 1e-9, 2e-9])
+    assert np.allclose(columns["a"], [1, 3, 5])
+    assert np.allclose(columns["b"], [2, 4, 6])
+
+
+@pytest.mark.parametrize("text", ["", "a b\n1 2\n", "time a\n0 x\n1 2\n", "time a\n0 nan\n1 2\n",
+                                  "time a\n0 1\n"])
+def test_read_table_rejects_garbled(tmp_path, text):
+    with pytest.raises(ValueError):
+        read_table(write(tmp_path, "t.txt", text), ["a"])
+
+
+def test_read_table_missing(tmp_path):
+    with pytest.raises(ValueError):
+        read_table(tmp_path / "none.txt", ["a"])
+    with pytest.raises(ValueError):
+        read_table(write(tmp_path, "t.txt", "time a\n0 1\n1 2\n"), ["b"])
+
+
+def test_read_values(tmp_path):
+    path = write(tmp_path, "v.txt", "zeros 0.5\ntap0 0.25\n")
+    assert np.allclose(read_values(path, ["tap0", "zeros"]), [0.25, 0.5])
+    with pytest.raises(ValueError):
+        read_values(path, ["tap1"])
+    with pytest.raises(ValueError):
+        read_values(write(tmp_path, "w.txt", "zeros half\n"), ["zeros"])
+
+
+def test_moving_average_of_a_ramp():
+    times = np.linspace(0, 10, 1001)
+    averaged_times, averaged = moving_average(times, 2 * times, 2.0)
+    # the mean of 2t over the last 2 s is 2t - 2
+    assert np.allclose(averaged, 2 * averaged_times - 2)
+
+
+def test_settling_time_of_an_exponential():
+    times = np.linspace(0, 10e-6, 100001)
+    values = 1 - np.exp(-np.maximum(times - 1e-6, 0) / 100e-9)
+    # within 0.5% after ln(200) time constants
+    expected = 100e-9 * np.log(200)
+    assert settling_time(times, values, 1.0, 0.005, 1e-6, 200e-9) == pytest.approx(expected, rel=1e-3)
+
+
+def test_settling_time_sign_and_limits():
+    times = np.linspace(0, 1e-6, 1001)
+    values = np.where(times < 0.3e-6, -1.0, 1.0)
+    assert settling_time(times, values, 1.0, 0.01, 0.1e-6, 0.2e-6) == pytest.approx(0.2e-6, abs=2e-9)
+    # the same step settles nowhere near the opposite final value
+    with pytest.raises(ValueError):
+        settling_time(times, values, -1.0, 0.01, 0.1e-6, 0.2e-6)
+    # too little run after the entry
+    with pytest.raises(ValueError):
+        settling_time(times, values, 1.0, 0.01, 0.1e-6, 0.8e-6)
+
+
+def test_periodic_difference_recovers_a_pulse():
+    period, step = 4e-9, 4e-9 / 64
+    times = np.arange(0, 40e-9, step / 4)
+    ripple = 0.1 * np.sin(2 * np.pi * times / period)
+    pulse = np.where((times >= 20e-9) & (times < 24e-9), 0.5, 0.0)
+    response = periodic_difference(times, ripple + pulse, 16e-9, period, 4, step)
+    assert response.size == 4 * 64 + 1
+    assert np.abs(response[:64]).max() < 1e-3
+    assert np.allclose(response[65:127], 0.5, atol=1e-3)
+
+
+def test_latch_faults_both_rails_and_middle():
+    levels = {"a": 0.01, "b": 1.18, "c": 0.6, "d": 0.2}
+    assert latch_faults(levels, 1.2) == [("c", 0.6), ("d", 0.2)]
+    assert latch_faults({"d": 0.2, "c": 0.6}, 1.2) == [("d", 0.2), ("c", 0.6)]
+    with pytest.raises(ValueError):
+        latch_faults({}, 1.2)
+    with pytest.raises(ValueError):
+        latch_faults({"a": float("nan")}, 1.2)
+
+
+def test_transient_op_fallback():
+    assert fell_back_to_transient_op("Note: Transient op started\n")
+    assert fell_back_to_transient_op("Warning: source stepping failed\n")
+    assert not fell_back_to_transient_op("Note: Dynamic gmin stepping completed\n")
