@@ -136,3 +136,54 @@ Plan review
      - high
      - The single-line form, all gates on one line, draws nothing from vdd.
      - ``impulse.fullscale_ua`` and ``wake`` at ss_cold
+
+Second review
+-------------
+
+A second reading of the plan and the specification found four more cases.
+Nothing was simulated for them before the circuit was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 33 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - The drivers are not clocked, so a difference between a flip-flop's
+       rising and falling clock-to-output delay widens every 1. 10 ps at
+       ss_cold gives about 65 dB of SNDR, while the model would see only
+       the driver and unit.
+     - high
+     - The flip-flop takes q and qb from its two slave nodes through equal
+       inverters, so no inverter lies between them. Measuring the asymmetry
+       from the clock edge to the output current, at every corner, is open
+       with the model bench.
+     - ``model`` bench (not built)
+   * - S2
+     - The bias filter's resistor adds kT/C noise on the 7 pF gate line,
+       about -72 dBc in band, worse than the mirror's own -80 dBc.
+     - high
+     - The series filter was removed. The line settles with the input
+       stack's own time constant, and boost only sets the time to unmute.
+     - ``wake`` bench; the noise figure waits for the model bench
+   * - S3
+     - The common-source node follows the output, so the charge that an
+       edge misplaces depends on the output level, which gives a third
+       harmonic near -70 dBc that one fixed asymmetry cannot show.
+     - medium
+     - open: the model's edge error must depend on its output, from block
+       runs at several output levels.
+     - ``model`` bench (not built)
+   * - S4
+     - A wake_cycles of 64 unmutes while the gate line is still several
+       millivolts off, so packets go out with the wrong gain.
+     - high
+     - open: block runs put the line within 0.5 mV of its final value 437
+       to 633 ns after release, so the lowest safe wake_cycles is about 170
+       at ff_hot, above the default of 128. The datasheet minimum and a
+       wake run at that setting are not built yet.
+     - ``wake`` bench at the default only

@@ -44,3 +44,31 @@ circuit costs far more per clock period than the plan assumed. The dummy
 ring, whose every terminal is on vss, was taken out of the simulated array
 netlist (the layout still draws it), and the benches cap the time step at
 200 ps instead of tying it to the print step.
+
+Operating point of a latch settles at mid-rail
+----------------------------------------------
+
+An operating point taken with the clock low found the delay line's slave
+latches at their metastable point, with outp and outn equal, although nodesets
+pointed at all ones. Initial conditions act only on a transient's own
+operating point. The wake bench therefore takes its final value from the
+last period of its own run, which goes on at least 200 ns past the last entry
+into the band, instead of from a static operating point.
+
+Tap currents read from a transient drift
+----------------------------------------
+
+Reading the 25 tap states from one transient of 10 ns steps, to save the
+cost of 25 operating points, gave 41.42 dB instead of 41.08 dB at tt: the
+baseline drifted by about 1 mV over the 250 ns run while the gate line
+relaxed from its initial solution. The taps bench keeps 25 true operating
+points.
+
+Slow operating points of the whole circuit
+------------------------------------------
+
+Newton's method from the default starting point fails on the delay line's
+latches, and gmin and source stepping then take about two minutes for one
+copy of the circuit. Initial conditions on the slave nodes of every
+flip-flop bring this down, so each bench sets them from the generated
+stimulus files.

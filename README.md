@@ -1,5 +1,96 @@
 # Ventap
 
-Ventap is a 1-bit semi-digital FIR DAC on IHP SG13G2 for the transmit baseband of a wearable radio.
+Ventap is a 1-bit semi-digital FIR DAC on IHP SG13G2 for the transmit baseband of a wearable
+2.4 GHz radio. A 256 MHz second-order delta-sigma stream passes a 24-tap delay line of static
+CMOS flip-flops. Each tap's driver steers that tap's integer number of 1.5625 uA unit cells
+between two rppd loads, so the summed differential current is the filtered stream, 300 uA full
+scale a side. The filter is the DAC itself: mismatch only moves its response, and there is no
+amplifier to settle after power-down. A small sequencer brings the IP out of power-down.
 
-Test command: `bash .ci/run`, which installs the Python packages and runs `make test`.
+```
+ clk ──┬──────────────────────┬───────────────────────────┐
+ din ──► dline (24 static DFF) ─► q/qb[23:0] ─► driver[23:0] ─► sp/sn[23:0] ─► array (192 units) ─► outp/outn ─► load (2 x rppd 1.56k) ─► next stage (1 pF a side)
+ pd ───┼──────────────────────────────────────────► pd  ▲ mute                                 ▲ vb
+       └─► seq (SystemVerilog) ── mute ─────────────────┘          iref ─► bias (Sooch mirror) ─┘
+ wake_cycles[7:0] ─►   └── boost                                                 seq ──► ready
+```
+
+`signoff` is a required tool. It judges every figure against the specification, and only a
+run that ends in SIGNOFF PASS is signed off. While rows are open the run ends in SIGNOFF OPEN,
+and `signoff/pending` lists each open row with its reason.
+
+## Results
+
+Every figure below is from the schematic (no block is drawn yet), simulated with ngspice 45
+on the kit's PSP models. The command that made it is named beside it.
+
+| Figure | Limit | Value | Corner | Run |
+|---|---|---|---|---|
+| Stopband, fs/8 to fs/2, whole circuit | 40 dB min | 46.08 dB | tt | `signoff sim signoff/ventap.toml impulse --corner tt` |
+| Full-scale current a side | 285 to 315 uA | 302.87 uA | tt | same run |
+| Common-source node step on an edge | 50 mV (budget) | 86.7 mV | tt | same run |
+| Stopband from tap currents, no mismatch | 36 dB min (30 seeds) | 41.08 dB | tt | `signoff sim signoff/ventap.toml taps --corner tt --samples 0` |
+| Power-down current | 2 uA max | 1.486 uA | ff_hot | `signoff sim signoff/ventap.toml pd --corner ff_hot` |
+| Active power, 20-period pilot | 1.5 mW max | 0.91 mW | tt | pilot of the stream deck, periods 10 to 20 |
+| Held FIR stopband of the integer weights | | 41.08 dB | | `python3 -m ventap.coefficients` (model of the weights alone) |
+| Sequencer bench failures, unknowns | 0, 0 | 0, 0 | | `sh benches/seq.sh` (Icarus, RTL) |
+
+The full set, at every corner and with the mismatch seeds, is what `signoff run
+signoff/ventap.toml` prints. The wake-up time, the 30-seed mismatch figure and the stream
+error are only produced by that run, because each costs between 5 and 60 minutes of
+simulation.
+
+The tap weights are integers, symmetric and non-negative, and sum to exactly 192:
+
+    0 0 0 1 2 4 7 10 14 17 20 21 21 20 17 14 10 7 4 2 1 0 0 0
+
+They are designed by integer linear programming against the response with the DAC's hold,
+which reaches 41.08 dB where the best sampled response of such weights reaches only 38.4 dB.
+The three outer taps at each end get no units, so their flip-flops only add latency and they
+have no driver.
+
+## Set-up and use
+
+On a machine with the kit under `PDK_ROOT`, ngspice 45, Yosys, Icarus Verilog, Verilator and
+`signoff`, two commands do everything:
+
+    make demo        # plays a delta-sigma stream through the whole circuit at tt, writes doc/stream_spectrum_tt.png
+    bash .ci/run     # installs the Python packages, builds everything and runs the tests and the sign-off
+
+`.ci/run` calls `make test`, which runs the Python tests (`python3 -m pytest -q tests`) and
+`signoff run signoff/ventap.toml`. `make all` builds the array netlist, the sequencer's gate
+netlist and d_cosim library, and the bench stimuli under `build/`.
+
+## Run time
+
+The kit's PSP model costs about 13 us a device evaluation here, and the whole circuit holds
+about 2,300 transistors besides the sequencer. One run of ngspice on one core:
+
+| Run | Clock periods | Time | Per period |
+|---|---|---|---|
+| Whole circuit with the sequencer's gate netlist (pilot) | 20 | 468 s | 23 s |
+| Whole circuit, sequencer held in its ready state (pilot) | 20 | 267 s | 13 s |
+| Delay line alone, reltol 1e-3, 300 ps step limit | 10 | 40 s | 4 s |
+
+Both pilots include the operating point. Because of this cost the stream bench plays 180
+periods, not the 512 of the plan, with its fs/32 low-pass shortened to 65 taps to fit, and
+the impulse bench runs one copy of the circuit: an isolated 0 in an all-ones stream, read
+over 28 periods after it and zero-padded to 48. The sequencer is held in its ready state in
+the stream bench, where its clock is gated and it only leaks.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| `cells/` | one SPICE subcircuit a block, and the top `ventap.spice` (`ventap_dac`, `ventap_core`, `ventap`) |
+| `rtl/` | the sequencer and its one-vector d_cosim wrapper |
+| `benches/` | ngspice decks, their post scripts, the stimulus generator and the sequencer's Icarus bench |
+| `ventap/` | coefficient design, modulator, stimulus writers, spectral and time-domain measures, array generator |
+| `flow/` | the sequencer's synthesis to the kit's standard cells |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `tests/` | unit tests, `cases/` and `faults/` |
+| `doc/` | design review and design failures |
+
+`cells/ventap_array.spice` is generated by `python3 -m ventap.array_netlist` and is committed
+with its generator. The simulated array leaves out the ring of 60 dummy units, whose every
+terminal is on vss.
