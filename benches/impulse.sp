@@ -40,9 +40,13 @@ let rload = (v(vdd)[0] - v(rl_p)[0])/300u
 let fullscale_ua = 1e6*(v(vdd)[0] - v(outp)[0])/rload
 echo "rload_ohm = $&rload"
 echo "fullscale_ua = $&fullscale_ua"
+* largest excursion of one unit's common-source node from its average
+meas tran cs_mean avg v(xdut.xdac.xarray.xtap11_unit0.common) from=10n to=128n
 meas tran cs_high max v(xdut.xdac.xarray.xtap11_unit0.common) from=10n to=128n
 meas tran cs_low min v(xdut.xdac.xarray.xtap11_unit0.common) from=10n to=128n
-let cs_step_mv = 1000*(cs_high - cs_low)
+let cs_rise = cs_high - cs_mean
+let cs_fall = cs_mean - cs_low
+let cs_step_mv = 500*(cs_rise + cs_fall + abs(cs_rise - cs_fall))
 echo "cs_step_mv = $&cs_step_mv"
 linearize v(outp) v(outn)
 let out = v(outp) - v(outn)

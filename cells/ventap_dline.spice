@@ -1,4 +1,5 @@
 .subckt ventap_clkinv vdd vss in out en enb wn=0.2 wp=0.3
+* default size drives only the latch nodes
 * clock devices next to the output, so that the disabled gate shares little charge with it
 xpin up in vdd vdd sg13_lv_pmos w={wp*1u} l=0.13u as={wp*0.3p} ad={wp*0.3p} ps={2*(wp+0.3)*1u} pd={2*(wp+0.3)*1u}
 xpen out enb up vdd sg13_lv_pmos w={wp*1u} l=0.13u as={wp*0.3p} ad={wp*0.3p} ps={2*(wp+0.3)*1u} pd={2*(wp+0.3)*1u}
@@ -16,7 +17,7 @@ xholdmb vdd vss m mb ck ckb ventap_clkinv
 
 * slave, open while ck is high
 * both slave nodes are written at the same edge from settled master nodes, so q and qb switch together
-xslaves vdd vss mb s ck ckb ventap_clkinv wn=0.4 wp=0.6
+xslaves vdd vss mb s ck ckb ventap_clkinv wn=0.4 wp=0.6 $ also drives an output buffer
 xslavesb vdd vss m sb ck ckb ventap_clkinv wn=0.4 wp=0.6
 xholds vdd vss sb s ckb ck ventap_clkinv
 xholdsb vdd vss s sb ckb ck ventap_clkinv
@@ -35,23 +36,23 @@ xpqb qb s vdd vdd sg13_lv_pmos w=2.2u l=0.2u as=0.66p ad=0.66p ps=5u pd=5u
 
 * clock buffer
 * pmos at l=0.2u to limit leakage with the clock stopped
-xnclkin clkn clk vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.45p ad=0.45p ps=3.6u pd=3.6u
+xnclkin clkn clk vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.45p ad=0.45p ps=3.6u pd=3.6u $ about 6 fF on the clock pin
 xpclkin clkn clk vdd vdd sg13_lv_pmos w=3u l=0.2u as=0.9p ad=0.9p ps=6.6u pd=6.6u
-xnclkd clkd clkn vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.45p ad=0.45p ps=3.6u pd=3.6u
+xnclkd clkd clkn vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.45p ad=0.45p ps=3.6u pd=3.6u $ same as the input stage
 xpclkd clkd clkn vdd vdd sg13_lv_pmos w=3u l=0.2u as=0.9p ad=0.9p ps=6.6u pd=6.6u
 * always-on pass gate in the ck path, matching the extra inverter in the ckb path
-xnpass clknd vdd clkn vss sg13_lv_nmos w=1.5u l=0.13u as=0.45p ad=0.45p ps=3.6u pd=3.6u
+xnpass clknd vdd clkn vss sg13_lv_nmos w=1.5u l=0.13u as=0.45p ad=0.45p ps=3.6u pd=3.6u $ same as the inverter it matches
 xppass clknd vss clkn vdd sg13_lv_pmos w=2.2u l=0.13u as=0.66p ad=0.66p ps=5u pd=5u
 xnck ck clknd vss vss sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u $ trunk of 24 flip-flops and its wire
 xpck ck clknd vdd vdd sg13_lv_pmos w=8u l=0.2u as=2.4p ad=2.4p ps=16.6u pd=16.6u
-xnckb ckb clkd vss vss sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xnckb ckb clkd vss vss sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u $ same as the ck trunk
 xpckb ckb clkd vdd vdd sg13_lv_pmos w=8u l=0.2u as=2.4p ad=2.4p ps=16.6u pd=16.6u
 * wire estimates, clock trunks
 cwck ck vss 40f
 cwckb ckb vss 40f
 
 * input complement
-xndb db d vss vss sg13_lv_nmos w=0.2u l=0.13u as=0.06p ad=0.06p ps=1u pd=1u
+xndb db d vss vss sg13_lv_nmos w=0.2u l=0.13u as=0.06p ad=0.06p ps=1u pd=1u $ drives one flip-flop input
 xpdb db d vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 
 * chain

@@ -72,3 +72,25 @@ latches, and gmin and source stepping then take about two minutes for one
 copy of the circuit. Initial conditions on the slave nodes of every
 flip-flop bring this down, so each bench sets them from the generated
 stimulus files.
+
+Common-source node moves more than 50 mV on an edge
+---------------------------------------------------
+
+The impulse bench prints the largest excursion of one tap-11 unit's
+common-source node from its average: 65.0 mV at tt (schematic), against the
+plan's 50 mV. The peak-to-peak swing is 86.7 mV at tt and 91.7 mV at ff_hot. The switch gates cross high, but not high enough to hold the
+node while the current changes sides. No fix yet: a higher crossing needs a
+slower falling edge or a faster rising one in the driver's output stage, and
+the edge asymmetry that this causes is only measured once the model bench
+exists. The stopband rows are met with this excursion.
+
+Tap skew at ff_hot
+------------------
+
+Each driver's input loads its q line in proportion to the tap's units, so
+large taps switch later. At ff_hot the systematic spread is 5.2 ps rms over
+the 18 taps (3.3 ps weighted by units) against the plan's 5 ps (block run of
+the whole delay line with the drivers and stand-in taps, schematic). Stronger
+q buffers gave 3.2 ps rms but leaked 648 nA in power-down, over the 500 nA
+share of the delay line and drivers. Not fixed yet: a wider long-channel q
+buffer or a dummy load on the small taps' q lines are the candidates.

@@ -269,3 +269,16 @@ def test_spectrum_plot_is_written(tmp_path):
     path = tmp_path / "spectrum.png"
     plot_spectrum(path, tones({64: 0.5, 192: 0.005}), title="two tones")
     assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_stream_short_record_with_a_short_low_pass():
+    bits = seeded_stream(180, seed=1)
+    times, values = synthetic_output(bits, 1.37 * PERIOD_S, gain=-2.3e-3)
+    fit = stream_fit(times, values, bits, STREAM_START, weights=WEIGHTS, lowpass_taps=65)
+    assert fit.error_db < -70
+    assert fit.gain == pytest.approx(-2.3e-3, rel=1e-3)
+    assert fit.delay == pytest.approx(1.37 * PERIOD_S, abs=0.01 * PERIOD_S)
+    with pytest.raises(ValueError, match="too short"):
+        stream_fit(times, values, bits, STREAM_START, weights=WEIGHTS)
+    with pytest.raises(ValueError, match="odd"):
+        stream_fit(times, values, bits, STREAM_START, weights=WEIGHTS, lowpass_taps=64)

@@ -28,7 +28,7 @@ on the kit's PSP models. The command that made it is named beside it.
 |---|---|---|---|---|
 | Stopband, fs/8 to fs/2, whole circuit | 40 dB min | 46.08 dB | tt | `signoff sim signoff/ventap.toml impulse --corner tt` |
 | Full-scale current a side | 285 to 315 uA | 302.87 uA | tt | same run |
-| Common-source node step on an edge | 50 mV (budget) | 86.7 mV | tt | same run |
+| Common-source node excursion on an edge | 50 mV (budget) | 65.0 mV | tt | same run |
 | Stopband from tap currents, no mismatch | 36 dB min (30 seeds) | 41.08 dB | tt | `signoff sim signoff/ventap.toml taps --corner tt --samples 0` |
 | Power-down current | 2 uA max | 1.486 uA | ff_hot | `signoff sim signoff/ventap.toml pd --corner ff_hot` |
 | Active power, 20-period pilot | 1.5 mW max | 0.91 mW | tt | pilot of the stream deck, periods 10 to 20 |
