@@ -25,7 +25,7 @@ xcp outp 0 cap_cmim w=25.8u l=25.8u
 xcn outn 0 cap_cmim w=25.8u l=25.8u
 
 .control
-save v(outp) v(outn) i(vdd)
+save v(outp) v(outn) v(vdd) i(vdd)
 tran 20p $&stream_stop 0 300p
 meas tran idd avg i(vdd) from=$&record_start to=$&stream_stop
 let power_mw = -1e3*idd*v(vdd)[0]
