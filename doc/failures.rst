@@ -55,14 +55,17 @@ operating point. The wake bench therefore takes its final value from the
 last period of its own run, which goes on at least 200 ns past the last entry
 into the band, instead of from a static operating point.
 
-Tap currents read from a transient drift
-----------------------------------------
+Tap currents: drift, then a stuck operating point
+-------------------------------------------------
 
-Reading the 25 tap states from one transient of 10 ns steps, to save the
-cost of 25 operating points, gave 41.42 dB instead of 41.08 dB at tt: the
-baseline drifted by about 1 mV over the 250 ns run while the gate line
-relaxed from its initial solution. The taps bench keeps 25 true operating
-points.
+Reading the 25 tap states from one transient of 10 ns steps gave 41.42 dB
+instead of 41.08 dB at tt, because each switch edge kicks the gate line and
+10 ns is a tenth of its recovery time constant. Taking 25 true operating
+points instead gave 41.08 dB, but one of the 30 mismatch seeds left an
+operating point in gmin stepping for over an hour, and a dc sweep of a
+select source stepped gmin at every point and was slower still. The bench now
+holds each state for 1 us, more than ten time constants, and reads it at its
+end: 41.08 dB at tt with no mismatch, in 3 minutes 40 seconds.
 
 Slow operating points of the whole circuit
 ------------------------------------------
