@@ -80,12 +80,13 @@ Common-source node moves more than 50 mV on an edge
 ---------------------------------------------------
 
 The impulse bench prints the largest excursion of one tap-11 unit's
-common-source node from its average: 65.0 mV at tt (schematic), against the
-plan's 50 mV. The peak-to-peak swing is 86.7 mV at tt and 91.7 mV at ff_hot. The switch gates cross high, but not high enough to hold the
-node while the current changes sides. No fix yet: a higher crossing needs a
-slower falling edge or a faster rising one in the driver's output stage, and
-the edge asymmetry that this causes is only measured once the model bench
-exists. The stopband rows are met with this excursion.
+common-source node from its average: 65.0 mV at tt, 57.1 mV at ss_cold and
+69.7 mV at ff_hot (sign-off run, schematic), against the plan's 50 mV. The
+switch gates cross high, but not high enough to hold the node while the
+current changes sides. No fix yet: a higher crossing needs a slower falling
+edge or a faster rising one in the driver's output stage, and the edge
+asymmetry that this causes is only measured once the model bench exists. The
+stopband rows are met with this excursion.
 
 Tap skew at ff_hot
 ------------------

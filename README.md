@@ -22,23 +22,24 @@ and `signoff/pending` lists each open row with its reason.
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet), simulated with ngspice 45
-on the kit's PSP models. The command that made it is named beside it.
+on the kit's PSP models. "Sign-off run" is `signoff run signoff/ventap.toml` on a clean clone
+(the run of this revision, whose folders are `build/signoff/ventap/spec/BENCH/CORNER`).
 
-| Figure | Limit | Value | Corner | Run |
-|---|---|---|---|---|
-| Stopband, fs/8 to fs/2, whole circuit | 40 dB min | 46.08 dB | tt | `signoff sim signoff/ventap.toml impulse --corner tt` |
-| Full-scale current a side | 285 to 315 uA | 302.87 uA | tt | same run |
-| Common-source node excursion on an edge | 50 mV (budget) | 65.0 mV | tt | same run |
-| Stopband from tap currents, no mismatch | 36 dB min (30 seeds) | 41.08 dB | tt | `signoff sim signoff/ventap.toml taps --corner tt --samples 0` |
-| Power-down current | 2 uA max | 1.486 uA | ff_hot | `signoff sim signoff/ventap.toml pd --corner ff_hot` |
-| Active power, 20-period pilot | 1.5 mW max | 0.91 mW | tt | pilot of the stream deck, periods 10 to 20 |
-| Held FIR stopband of the integer weights | | 41.08 dB | | `python3 -m ventap.coefficients` (model of the weights alone) |
-| Sequencer bench failures, unknowns | 0, 0 | 0, 0 | | `sh benches/seq.sh` (Icarus, RTL) |
+| Figure | Limit | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|---|
+| Stopband, fs/8 to fs/2, whole circuit | 40 dB min | 46.08 dB | 47.11 dB | 45.16 dB | sign-off run, `impulse` |
+| Full-scale current a side | 285 to 315 uA | 302.87 uA | 299.83 uA | 303.43 uA | sign-off run, `impulse` |
+| Stopband from tap currents, worst of 30 seeds | 36 dB min | 39.81 dB | | | sign-off run, `taps` |
+| Wake-up, release to 0.5% of final | 1 us max | WAKE_TT | WAKE_SS | WAKE_FF | sign-off run, `wake` |
+| Power-down current | 2 uA max | | | 1.486 uA | sign-off run, `pd` |
+| Active power, -6 dBFS stream | 1.5 mW max | POWER_TT | | | sign-off run, `stream` |
+| Stream error against the designed filter, to fs/32 | -40 dB max | ERROR_TT | | | sign-off run, `stream` |
+| Common-source excursion on an edge | 50 mV (budget) | 65.0 mV | 57.1 mV | 69.7 mV | sign-off run, `impulse` |
+| Sequencer bench failures, unknowns | 0, 0 | 0, 0 | | | sign-off run, `seq` (Icarus, RTL) |
 
-The full set, at every corner and with the mismatch seeds, is what `signoff run
-signoff/ventap.toml` prints. The wake-up time, the 30-seed mismatch figure and the stream
-error are only produced by that run, because each costs between 5 and 60 minutes of
-simulation.
+The SNDR and the model agreement wait for the real-number model, and the sequencer's routing
+and slack wait for its flow script; `signoff/pending` lists these and the budgets that are
+missed. The stopband row is met on the schematic array, because the array is not drawn yet.
 
 The tap weights are integers, symmetric and non-negative, and sum to exactly 192:
 
@@ -71,8 +72,10 @@ about 2,300 transistors besides the sequencer. One run of ngspice on one core:
 | Whole circuit with the sequencer's gate netlist (pilot) | 20 | 468 s | 23 s |
 | Whole circuit, sequencer held in its ready state (pilot) | 20 | 267 s | 13 s |
 | Delay line alone, reltol 1e-3, 300 ps step limit | 10 | 40 s | 4 s |
+| Taps bench, 25 states of 1 us, no clock | | 220 s | |
 
-Both pilots include the operating point. Because of this cost the stream bench plays 180
+Both pilots include the operating point. A whole sign-off run takes about 80 minutes on 8
+cores, most of it the three wake runs. Because of this cost the stream bench plays 180
 periods, not the 512 of the plan, with its fs/32 low-pass shortened to 65 taps to fit, and
 the impulse bench runs one copy of the circuit: an isolated 0 in an all-ones stream, read
 over 28 periods after it and zero-padded to 48. The sequencer is held in its ready state in
