@@ -29,7 +29,8 @@ Plan review
      - The gate line stays biased through power-down from the reference,
        which costs the rail nothing, and the units stop at their switches.
        The line then recovers from the wake kick with the input stack's own
-       time constant (81 to 108 ns).
+       time constant (81 to 108 ns in a block run of the array and bias,
+       schematic).
      - ``wake`` bench at every corner, which also prints ``line_settled_us``
    * - R2
      - The wake budget was written in line voltage. 0.2% of line voltage is
@@ -97,8 +98,9 @@ Plan review
    * - R12
      - CI time was a quarter of the real cost.
      - medium
-     - Transients start from settled states, the stream plays 520 periods,
-       the impulse 51, and each bench's length follows the measured cost.
+     - Transients start from settled states set by initial conditions, and
+       each bench's length follows the measured cost of a 20-period pilot:
+       the stream plays 180 periods and the impulse 33.
      - run-time table of the README
    * - R13
      - The model could not see tap skew.
