@@ -32,14 +32,21 @@ on the kit's PSP models. "Sign-off run" is `signoff run signoff/ventap.toml` on 
 | Stopband from tap currents, worst of 30 seeds | 36 dB min | 39.81 dB | | | sign-off run, `taps` |
 | Wake-up, release to 0.5% of final | 1 us max | WAKE_TT | WAKE_SS | WAKE_FF | sign-off run, `wake` |
 | Power-down current | 2 uA max | | | 1.486 uA | sign-off run, `pd` |
-| Active power, -6 dBFS stream | 1.5 mW max | POWER_TT | | | sign-off run, `stream` |
-| Stream error against the designed filter, to fs/32 | -40 dB max | ERROR_TT | | | sign-off run, `stream` |
+| Active power, -6 dBFS stream | 1.5 mW max | 0.874 mW | | | sign-off run, `stream` |
+| Stream error against the designed filter, to fs/32 | -40 dB max | -51.74 dB | | | sign-off run, `stream` |
 | Common-source excursion on an edge | 50 mV (budget) | 65.0 mV | 57.1 mV | 69.7 mV | sign-off run, `impulse` |
 | Sequencer bench failures, unknowns | 0, 0 | 0, 0 | | | sign-off run, `seq` (Icarus, RTL) |
 
 The SNDR and the model agreement wait for the real-number model, and the sequencer's routing
 and slack wait for its flow script; `signoff/pending` lists these and the budgets that are
 missed. The stopband row is met on the schematic array, because the array is not drawn yet.
+
+![Output spectrum of the stream run](doc/stream_spectrum_tt.png)
+
+The plot is the differential output of the sign-off run's stream bench at tt (schematic), over
+the 150 periods after the delay line fills. A record that short resolves only 1.7 MHz, so
+the 250 kHz tone is not separated, but the shaped noise from 32 MHz up sits more than 40 dB
+below the band. `make demo` remakes it.
 
 The tap weights are integers, symmetric and non-negative, and sum to exactly 192:
 
