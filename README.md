@@ -30,13 +30,14 @@ on the kit's PSP models. "Sign-off run" is `signoff run signoff/ventap.toml` on 
 | Stopband, fs/8 to fs/2, whole circuit | 40 dB min | 46.08 dB | 47.11 dB | 45.16 dB | sign-off run, `impulse` |
 | Full-scale current a side | 285 to 315 uA | 302.87 uA | 299.83 uA | 303.43 uA | sign-off run, `impulse` |
 | Stopband from tap currents, worst of 30 seeds | 36 dB min | 39.81 dB | | | sign-off run, `taps` |
-| Wake-up, release to 0.5% of final | 1 us max | WAKE_TT | WAKE_SS | WAKE_FF | sign-off run, `wake` |
+| Wake-up, release to 0.5% of final | 1 us max | 0.696 us | not finished | 0.689 us | sign-off run, `wake` |
 | Power-down current | 2 uA max | | | 1.486 uA | sign-off run, `pd` |
 | Active power, -6 dBFS stream | 1.5 mW max | 0.874 mW | | | sign-off run, `stream` |
 | Stream error against the designed filter, to fs/32 | -40 dB max | -51.74 dB | | | sign-off run, `stream` |
 | Common-source excursion on an edge | 50 mV (budget) | 65.0 mV | 57.1 mV | 69.7 mV | sign-off run, `impulse` |
 | Sequencer bench failures, unknowns | 0, 0 | 0, 0 | | | sign-off run, `seq` (Icarus, RTL) |
 
+The wake run at ss_cold had not finished after 75 minutes when these figures were taken.
 The SNDR and the model agreement wait for the real-number model, and the sequencer's routing
 and slack wait for its flow script; `signoff/pending` lists these and the budgets that are
 missed. The stopband row is met on the schematic array, because the array is not drawn yet.
@@ -81,7 +82,7 @@ about 2,300 transistors besides the sequencer. One run of ngspice on one core:
 | Delay line alone, reltol 1e-3, 300 ps step limit | 10 | 40 s | 4 s |
 | Taps bench, 25 states of 1 us, no clock | | 220 s | |
 
-Both pilots include the operating point. A whole sign-off run takes about 80 minutes on 8
+Both pilots include the operating point. A whole sign-off run takes 90 minutes or more on 8
 cores, most of it the three wake runs. Because of this cost the stream bench plays 180
 periods, not the 512 of the plan, with its fs/32 low-pass shortened to 65 taps to fit, and
 the impulse bench runs one copy of the circuit: an isolated 0 in an all-ones stream, read
