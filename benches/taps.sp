@@ -1,9 +1,14 @@
 tap currents of the drivers, array, bias and loads at static operating points
-* 25 states of 1 us: every tap at 0, then each tap alone at 1. Each state is
-* read at its end, more than ten gate-line time constants after the switch
-* edges kick the line, so it is an operating point to well within 1e-4
+* 25 states of 0.4 us: every tap at 0, then each tap alone at 1. Each state
+* is read at its end, four gate-line time constants after the switch edges
+* kick the line; states of 1 us read the same levels to within 2e-5 and the
+* same stopband to 0.01 dB (two seeds at tt), at 1.4 times the cost
 
 .include cells/ventap.spice
+
+.param state=0.4u edge=1n
+.csparam state={state}
+.csparam stop={25*state}
 
 vdd vdd 0 {vdd}
 iref 0 iref 10u
@@ -12,101 +17,101 @@ rmute 0 mute 100
 rboost 0 boost 100
 
 * tap data from the bench through 100 ohm, 1 ns edges
-vq0 q0_src 0 pwl(0 0 1u 0 1.001u {vdd} 2u {vdd} 2.001u 0)
+vq0 q0_src 0 pwl(0 0 {1*state} 0 {1*state+edge} {vdd} {2*state} {vdd} {2*state+edge} 0)
 rq0 q0_src q0 100
-vqb0 qb0_src 0 pwl(0 {vdd} 1u {vdd} 1.001u 0 2u 0 2.001u {vdd})
+vqb0 qb0_src 0 pwl(0 {vdd} {1*state} {vdd} {1*state+edge} 0 {2*state} 0 {2*state+edge} {vdd})
 rqb0 qb0_src qb0 100
-vq1 q1_src 0 pwl(0 0 2u 0 2.001u {vdd} 3u {vdd} 3.001u 0)
+vq1 q1_src 0 pwl(0 0 {2*state} 0 {2*state+edge} {vdd} {3*state} {vdd} {3*state+edge} 0)
 rq1 q1_src q1 100
-vqb1 qb1_src 0 pwl(0 {vdd} 2u {vdd} 2.001u 0 3u 0 3.001u {vdd})
+vqb1 qb1_src 0 pwl(0 {vdd} {2*state} {vdd} {2*state+edge} 0 {3*state} 0 {3*state+edge} {vdd})
 rqb1 qb1_src qb1 100
-vq2 q2_src 0 pwl(0 0 3u 0 3.001u {vdd} 4u {vdd} 4.001u 0)
+vq2 q2_src 0 pwl(0 0 {3*state} 0 {3*state+edge} {vdd} {4*state} {vdd} {4*state+edge} 0)
 rq2 q2_src q2 100
-vqb2 qb2_src 0 pwl(0 {vdd} 3u {vdd} 3.001u 0 4u 0 4.001u {vdd})
+vqb2 qb2_src 0 pwl(0 {vdd} {3*state} {vdd} {3*state+edge} 0 {4*state} 0 {4*state+edge} {vdd})
 rqb2 qb2_src qb2 100
-vq3 q3_src 0 pwl(0 0 4u 0 4.001u {vdd} 5u {vdd} 5.001u 0)
+vq3 q3_src 0 pwl(0 0 {4*state} 0 {4*state+edge} {vdd} {5*state} {vdd} {5*state+edge} 0)
 rq3 q3_src q3 100
-vqb3 qb3_src 0 pwl(0 {vdd} 4u {vdd} 4.001u 0 5u 0 5.001u {vdd})
+vqb3 qb3_src 0 pwl(0 {vdd} {4*state} {vdd} {4*state+edge} 0 {5*state} 0 {5*state+edge} {vdd})
 rqb3 qb3_src qb3 100
-vq4 q4_src 0 pwl(0 0 5u 0 5.001u {vdd} 6u {vdd} 6.001u 0)
+vq4 q4_src 0 pwl(0 0 {5*state} 0 {5*state+edge} {vdd} {6*state} {vdd} {6*state+edge} 0)
 rq4 q4_src q4 100
-vqb4 qb4_src 0 pwl(0 {vdd} 5u {vdd} 5.001u 0 6u 0 6.001u {vdd})
+vqb4 qb4_src 0 pwl(0 {vdd} {5*state} {vdd} {5*state+edge} 0 {6*state} 0 {6*state+edge} {vdd})
 rqb4 qb4_src qb4 100
-vq5 q5_src 0 pwl(0 0 6u 0 6.001u {vdd} 7u {vdd} 7.001u 0)
+vq5 q5_src 0 pwl(0 0 {6*state} 0 {6*state+edge} {vdd} {7*state} {vdd} {7*state+edge} 0)
 rq5 q5_src q5 100
-vqb5 qb5_src 0 pwl(0 {vdd} 6u {vdd} 6.001u 0 7u 0 7.001u {vdd})
+vqb5 qb5_src 0 pwl(0 {vdd} {6*state} {vdd} {6*state+edge} 0 {7*state} 0 {7*state+edge} {vdd})
 rqb5 qb5_src qb5 100
-vq6 q6_src 0 pwl(0 0 7u 0 7.001u {vdd} 8u {vdd} 8.001u 0)
+vq6 q6_src 0 pwl(0 0 {7*state} 0 {7*state+edge} {vdd} {8*state} {vdd} {8*state+edge} 0)
 rq6 q6_src q6 100
-vqb6 qb6_src 0 pwl(0 {vdd} 7u {vdd} 7.001u 0 8u 0 8.001u {vdd})
+vqb6 qb6_src 0 pwl(0 {vdd} {7*state} {vdd} {7*state+edge} 0 {8*state} 0 {8*state+edge} {vdd})
 rqb6 qb6_src qb6 100
-vq7 q7_src 0 pwl(0 0 8u 0 8.001u {vdd} 9u {vdd} 9.001u 0)
+vq7 q7_src 0 pwl(0 0 {8*state} 0 {8*state+edge} {vdd} {9*state} {vdd} {9*state+edge} 0)
 rq7 q7_src q7 100
-vqb7 qb7_src 0 pwl(0 {vdd} 8u {vdd} 8.001u 0 9u 0 9.001u {vdd})
+vqb7 qb7_src 0 pwl(0 {vdd} {8*state} {vdd} {8*state+edge} 0 {9*state} 0 {9*state+edge} {vdd})
 rqb7 qb7_src qb7 100
-vq8 q8_src 0 pwl(0 0 9u 0 9.001u {vdd} 10u {vdd} 10.001u 0)
+vq8 q8_src 0 pwl(0 0 {9*state} 0 {9*state+edge} {vdd} {10*state} {vdd} {10*state+edge} 0)
 rq8 q8_src q8 100
-vqb8 qb8_src 0 pwl(0 {vdd} 9u {vdd} 9.001u 0 10u 0 10.001u {vdd})
+vqb8 qb8_src 0 pwl(0 {vdd} {9*state} {vdd} {9*state+edge} 0 {10*state} 0 {10*state+edge} {vdd})
 rqb8 qb8_src qb8 100
-vq9 q9_src 0 pwl(0 0 10u 0 10.001u {vdd} 11u {vdd} 11.001u 0)
+vq9 q9_src 0 pwl(0 0 {10*state} 0 {10*state+edge} {vdd} {11*state} {vdd} {11*state+edge} 0)
 rq9 q9_src q9 100
-vqb9 qb9_src 0 pwl(0 {vdd} 10u {vdd} 10.001u 0 11u 0 11.001u {vdd})
+vqb9 qb9_src 0 pwl(0 {vdd} {10*state} {vdd} {10*state+edge} 0 {11*state} 0 {11*state+edge} {vdd})
 rqb9 qb9_src qb9 100
-vq10 q10_src 0 pwl(0 0 11u 0 11.001u {vdd} 12u {vdd} 12.001u 0)
+vq10 q10_src 0 pwl(0 0 {11*state} 0 {11*state+edge} {vdd} {12*state} {vdd} {12*state+edge} 0)
 rq10 q10_src q10 100
-vqb10 qb10_src 0 pwl(0 {vdd} 11u {vdd} 11.001u 0 12u 0 12.001u {vdd})
+vqb10 qb10_src 0 pwl(0 {vdd} {11*state} {vdd} {11*state+edge} 0 {12*state} 0 {12*state+edge} {vdd})
 rqb10 qb10_src qb10 100
-vq11 q11_src 0 pwl(0 0 12u 0 12.001u {vdd} 13u {vdd} 13.001u 0)
+vq11 q11_src 0 pwl(0 0 {12*state} 0 {12*state+edge} {vdd} {13*state} {vdd} {13*state+edge} 0)
 rq11 q11_src q11 100
-vqb11 qb11_src 0 pwl(0 {vdd} 12u {vdd} 12.001u 0 13u 0 13.001u {vdd})
+vqb11 qb11_src 0 pwl(0 {vdd} {12*state} {vdd} {12*state+edge} 0 {13*state} 0 {13*state+edge} {vdd})
 rqb11 qb11_src qb11 100
-vq12 q12_src 0 pwl(0 0 13u 0 13.001u {vdd} 14u {vdd} 14.001u 0)
+vq12 q12_src 0 pwl(0 0 {13*state} 0 {13*state+edge} {vdd} {14*state} {vdd} {14*state+edge} 0)
 rq12 q12_src q12 100
-vqb12 qb12_src 0 pwl(0 {vdd} 13u {vdd} 13.001u 0 14u 0 14.001u {vdd})
+vqb12 qb12_src 0 pwl(0 {vdd} {13*state} {vdd} {13*state+edge} 0 {14*state} 0 {14*state+edge} {vdd})
 rqb12 qb12_src qb12 100
-vq13 q13_src 0 pwl(0 0 14u 0 14.001u {vdd} 15u {vdd} 15.001u 0)
+vq13 q13_src 0 pwl(0 0 {14*state} 0 {14*state+edge} {vdd} {15*state} {vdd} {15*state+edge} 0)
 rq13 q13_src q13 100
-vqb13 qb13_src 0 pwl(0 {vdd} 14u {vdd} 14.001u 0 15u 0 15.001u {vdd})
+vqb13 qb13_src 0 pwl(0 {vdd} {14*state} {vdd} {14*state+edge} 0 {15*state} 0 {15*state+edge} {vdd})
 rqb13 qb13_src qb13 100
-vq14 q14_src 0 pwl(0 0 15u 0 15.001u {vdd} 16u {vdd} 16.001u 0)
+vq14 q14_src 0 pwl(0 0 {15*state} 0 {15*state+edge} {vdd} {16*state} {vdd} {16*state+edge} 0)
 rq14 q14_src q14 100
-vqb14 qb14_src 0 pwl(0 {vdd} 15u {vdd} 15.001u 0 16u 0 16.001u {vdd})
+vqb14 qb14_src 0 pwl(0 {vdd} {15*state} {vdd} {15*state+edge} 0 {16*state} 0 {16*state+edge} {vdd})
 rqb14 qb14_src qb14 100
-vq15 q15_src 0 pwl(0 0 16u 0 16.001u {vdd} 17u {vdd} 17.001u 0)
+vq15 q15_src 0 pwl(0 0 {16*state} 0 {16*state+edge} {vdd} {17*state} {vdd} {17*state+edge} 0)
 rq15 q15_src q15 100
-vqb15 qb15_src 0 pwl(0 {vdd} 16u {vdd} 16.001u 0 17u 0 17.001u {vdd})
+vqb15 qb15_src 0 pwl(0 {vdd} {16*state} {vdd} {16*state+edge} 0 {17*state} 0 {17*state+edge} {vdd})
 rqb15 qb15_src qb15 100
-vq16 q16_src 0 pwl(0 0 17u 0 17.001u {vdd} 18u {vdd} 18.001u 0)
+vq16 q16_src 0 pwl(0 0 {17*state} 0 {17*state+edge} {vdd} {18*state} {vdd} {18*state+edge} 0)
 rq16 q16_src q16 100
-vqb16 qb16_src 0 pwl(0 {vdd} 17u {vdd} 17.001u 0 18u 0 18.001u {vdd})
+vqb16 qb16_src 0 pwl(0 {vdd} {17*state} {vdd} {17*state+edge} 0 {18*state} 0 {18*state+edge} {vdd})
 rqb16 qb16_src qb16 100
-vq17 q17_src 0 pwl(0 0 18u 0 18.001u {vdd} 19u {vdd} 19.001u 0)
+vq17 q17_src 0 pwl(0 0 {18*state} 0 {18*state+edge} {vdd} {19*state} {vdd} {19*state+edge} 0)
 rq17 q17_src q17 100
-vqb17 qb17_src 0 pwl(0 {vdd} 18u {vdd} 18.001u 0 19u 0 19.001u {vdd})
+vqb17 qb17_src 0 pwl(0 {vdd} {18*state} {vdd} {18*state+edge} 0 {19*state} 0 {19*state+edge} {vdd})
 rqb17 qb17_src qb17 100
-vq18 q18_src 0 pwl(0 0 19u 0 19.001u {vdd} 20u {vdd} 20.001u 0)
+vq18 q18_src 0 pwl(0 0 {19*state} 0 {19*state+edge} {vdd} {20*state} {vdd} {20*state+edge} 0)
 rq18 q18_src q18 100
-vqb18 qb18_src 0 pwl(0 {vdd} 19u {vdd} 19.001u 0 20u 0 20.001u {vdd})
+vqb18 qb18_src 0 pwl(0 {vdd} {19*state} {vdd} {19*state+edge} 0 {20*state} 0 {20*state+edge} {vdd})
 rqb18 qb18_src qb18 100
-vq19 q19_src 0 pwl(0 0 20u 0 20.001u {vdd} 21u {vdd} 21.001u 0)
+vq19 q19_src 0 pwl(0 0 {20*state} 0 {20*state+edge} {vdd} {21*state} {vdd} {21*state+edge} 0)
 rq19 q19_src q19 100
-vqb19 qb19_src 0 pwl(0 {vdd} 20u {vdd} 20.001u 0 21u 0 21.001u {vdd})
+vqb19 qb19_src 0 pwl(0 {vdd} {20*state} {vdd} {20*state+edge} 0 {21*state} 0 {21*state+edge} {vdd})
 rqb19 qb19_src qb19 100
-vq20 q20_src 0 pwl(0 0 21u 0 21.001u {vdd} 22u {vdd} 22.001u 0)
+vq20 q20_src 0 pwl(0 0 {21*state} 0 {21*state+edge} {vdd} {22*state} {vdd} {22*state+edge} 0)
 rq20 q20_src q20 100
-vqb20 qb20_src 0 pwl(0 {vdd} 21u {vdd} 21.001u 0 22u 0 22.001u {vdd})
+vqb20 qb20_src 0 pwl(0 {vdd} {21*state} {vdd} {21*state+edge} 0 {22*state} 0 {22*state+edge} {vdd})
 rqb20 qb20_src qb20 100
-vq21 q21_src 0 pwl(0 0 22u 0 22.001u {vdd} 23u {vdd} 23.001u 0)
+vq21 q21_src 0 pwl(0 0 {22*state} 0 {22*state+edge} {vdd} {23*state} {vdd} {23*state+edge} 0)
 rq21 q21_src q21 100
-vqb21 qb21_src 0 pwl(0 {vdd} 22u {vdd} 22.001u 0 23u 0 23.001u {vdd})
+vqb21 qb21_src 0 pwl(0 {vdd} {22*state} {vdd} {22*state+edge} 0 {23*state} 0 {23*state+edge} {vdd})
 rqb21 qb21_src qb21 100
-vq22 q22_src 0 pwl(0 0 23u 0 23.001u {vdd} 24u {vdd} 24.001u 0)
+vq22 q22_src 0 pwl(0 0 {23*state} 0 {23*state+edge} {vdd} {24*state} {vdd} {24*state+edge} 0)
 rq22 q22_src q22 100
-vqb22 qb22_src 0 pwl(0 {vdd} 23u {vdd} 23.001u 0 24u 0 24.001u {vdd})
+vqb22 qb22_src 0 pwl(0 {vdd} {23*state} {vdd} {23*state+edge} 0 {24*state} 0 {24*state+edge} {vdd})
 rqb22 qb22_src qb22 100
-vq23 q23_src 0 pwl(0 0 24u 0 24.001u {vdd} 25u {vdd} 25.001u 0)
+vq23 q23_src 0 pwl(0 0 {24*state} 0 {24*state+edge} {vdd} {25*state} {vdd} {25*state+edge} 0)
 rq23 q23_src q23 100
-vqb23 qb23_src 0 pwl(0 {vdd} 24u {vdd} 24.001u 0 25u 0 25.001u {vdd})
+vqb23 qb23_src 0 pwl(0 {vdd} {24*state} {vdd} {24*state+edge} 0 {25*state} 0 {25*state+edge} {vdd})
 rqb23 qb23_src qb23 100
 
 xdac vdd 0
@@ -119,12 +124,13 @@ xcn outn 0 cap_cmim w=25.8u l=25.8u
 
 .control
 save v(outp) v(outn)
-tran 1n 25u 0 20n
+tran 1n $&stop 0 20n
 let step = v(outp) - v(outn)
-meas tran level find step at=0.999u
+let read_at = state - 1n
+meas tran level find step at=$&read_at
 echo "zeros $&level" > taps.txt
 foreach tap 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23
-  let read_at = ($tap + 2)*1u - 1n
+  let read_at = ($tap + 2)*state - 1n
   meas tran level find step at=$&read_at
   echo "tap$tap $&level" >> taps.txt
 end

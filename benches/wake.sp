@@ -1,7 +1,8 @@
 wake-up of the whole circuit with the sequencer in d_cosim
 * powers up with pd high and the gate line at 0 V, and is released with
-* all-ones input after a lead-in without clock; the final value is the
-* output's last period, at least 200 ns after it enters the band
+* all-ones input after a lead-in without clock, in which the line comes up
+* from 0 V with pd high; the final value is the output's last period, at
+* least 200 ns after it enters the band
 
 .include cells/ventap.spice
 .include build/stim/wake_ic.inc
@@ -40,7 +41,13 @@ xcn outn 0 cap_cmim w=25.8u l=25.8u
 
 .control
 save v(outp) v(outn) v(xdut.xdac.vb) v(pd) v(mute)
-tran 20p $&stop 0 300p
+* XSPICE lowers the time-step tolerance trtol from 7 to 1 for any A device;
+* the bridges and d_cosim are event-driven and need no tighter step, so the
+* analog part keeps the same step control as every other bench
+set xtrtol=7
+* the step limit of 1 ns serves the unclocked lead-in; while the clock runs
+* the step is set by the error control, well below it
+tran 20p $&stop 0 1n
 meas tran release_at when v(pd)=$&vdd_half fall=1
 meas tran unmute_at when v(mute)=$&vdd_half fall=1
 let unmute_ns = 1e9*(unmute_at - release_at)

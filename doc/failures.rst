@@ -65,7 +65,9 @@ points instead gave 41.08 dB, but one of the 30 mismatch seeds left an
 operating point in gmin stepping for over an hour, and a dc sweep of a
 select source stepped gmin at every point and was slower still. The bench now
 holds each state for 1 us, more than ten time constants, and reads it at its
-end: 41.08 dB at tt with no mismatch, in 3 minutes 40 seconds.
+end: 41.08 dB at tt with no mismatch, in 3 minutes 40 seconds. States of
+0.4 us read the same levels to within 2e-5 and the same stopband to 0.01 dB
+on two mismatch seeds at tt, at 70% of the cost, so the bench now uses them.
 
 Slow operating points of the whole circuit
 ------------------------------------------
@@ -98,3 +100,20 @@ the whole delay line with the drivers and stand-in taps, schematic). Stronger
 q buffers gave 3.2 ps rms but leaked 648 nA in power-down, over the 500 nA
 share of the delay line and drivers. Not fixed yet: a wider long-channel q
 buffer or a dummy load on the small taps' q lines are the candidates.
+
+Sign-off run over the CI's two hours
+------------------------------------
+
+The first whole sign-off run in CI did not finish within its 7200 s. The
+wake bench was the long pole, for two reasons. Any XSPICE device (the bridges
+and d_cosim of the sequencer) makes ngspice lower the time-step tolerance
+trtol from 7 to 1 for the whole circuit, which cost 12.7 s a clock period
+against 8.2 s with trtol at 7 (23-period pilots at tt, 3,283 against 1,991
+time points). And the 1.5 us power-on lead-in without clock ran at the
+300 ps step limit, about 4,800 time points for nothing that moves fast
+(260 s at tt). The bench now sets ``xtrtol`` to 7, so its step control is
+that of every other bench, and its step limit is 1 ns, which moved the
+time points of a clocked 12-period pilot by 2% but lets the lead-in take
+long steps. The taps bench was cut from 1 us to 0.4 us a state (see the
+tap-current entry), which matters because its 30 seeds are dispatched
+before the wake runs start.

@@ -79,11 +79,17 @@ about 2,300 transistors besides the sequencer. One run of ngspice on one core:
 |---|---|---|---|
 | Whole circuit with the sequencer's gate netlist (pilot) | 20 | 468 s | 23 s |
 | Whole circuit, sequencer held in its ready state (pilot) | 20 | 267 s | 13 s |
+| Whole circuit, impulse bench's circuit, reltol 1e-3 (pilot, `rusage`) | 12 | 104 s | 8.7 s |
+| Wake bench's circuit with d_cosim, trtol lowered to 1 by XSPICE (pilot) | 23 | 292 s | 12.7 s |
+| Same, `xtrtol` set to 7 as the wake bench now does (pilot) | 23 | 188 s | 8.2 s |
 | Delay line alone, reltol 1e-3, 300 ps step limit | 10 | 40 s | 4 s |
-| Taps bench, 25 states of 1 us, no clock | | 220 s | |
+| Taps bench, 25 states of 0.4 us, no clock, one seed | | 90 s | |
+| Impulse bench, tt / ss_cold | 33 | 276 s / 572 s | |
+| pd bench, two copies with the sequencer's gate netlist, ff_hot | | 335 s | |
 
-Both pilots include the operating point. A whole sign-off run takes 90 minutes or more on 8
-cores, most of it the three wake runs. Because of this cost the stream bench plays 180
+The pilots include the operating point; a run at ss_cold costs about twice a run at tt. The
+first whole sign-off run in CI did not finish within its two hours, mostly because of the
+wake bench (see `doc/failures.rst`). Because of this cost the stream bench plays 180
 periods, not the 512 of the plan, with its fs/32 low-pass shortened to 65 taps to fit, and
 the impulse bench runs one copy of the circuit: an isolated 0 in an all-ones stream, read
 over 28 periods after it and zero-padded to 48. The sequencer is held in its ready state in
