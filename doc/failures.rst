@@ -117,3 +117,15 @@ time points of a clocked 12-period pilot by 2% but lets the lead-in take
 long steps. The taps bench was cut from 1 us to 0.4 us a state (see the
 tap-current entry), which matters because its 30 seeds are dispatched
 before the wake runs start.
+
+The second whole run, with those fixes, still stopped at the wake bench's
+110-minute limit at ss_cold, while tt and ff_hot took about 35 minutes.
+A pilot of 4 clock periods at ss_cold with the sequencer in d_cosim spent
+706 of its 768 s of transient in factoring the matrix, against 58 s without
+d_cosim: the default sparse solver re-pivots on the tiny conductances of cold
+off devices, and the event-driven part makes it reorder again and again. With
+``.option klu`` the same pilot took the same 1,107 iterations and 351 time
+points and factored in under a second, 30 s in all with its operating point.
+At tt, KLU cut a 12-period impulse pilot from 103 s to 94 s with the same
+iterations. Every bench now runs with KLU; no bench uses ``.noise``, which
+KLU breaks.
