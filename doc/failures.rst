@@ -13,9 +13,12 @@ channels give that charge back to the gate line, which jumps by 148 mV at
 ss_cold, 185 mV at tt and 227 mV at ff_hot against a budget of 0.1 V
 (block run of the array and bias with ideal gate drive, schematic). The line
 needs 437 to 633 ns to come back within 0.5 mV. The plan's estimate of half
-an overdrive was too low for these devices. No fix yet: the default boost of
-128 clocks still hides most of the recovery, and the wake row is judged by
-the ``wake`` bench.
+an overdrive was too low for these devices. In the whole circuit with the
+sequencer (``wake`` bench of the clean-clone sign-off run, schematic) the
+line is within 0.5 mV 0.680 to 0.715 us after release, later than unmute at
+0.518 us with the default wake_cycles of 128, so ready rises before the
+output has settled. The wake row itself is met (0.686 to 0.696 us). No fix
+yet; the lowest safe wake_cycles is listed as open.
 
 Power-down leakage of the array exceeds its budget
 --------------------------------------------------

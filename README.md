@@ -23,21 +23,26 @@ and `signoff/pending` lists each open row with its reason.
 
 Every figure below is from the schematic (no block is drawn yet), simulated with ngspice 45
 on the kit's PSP models. "Sign-off run" is `signoff run signoff/ventap.toml` on a clean clone
-(the run of this revision, whose folders are `build/signoff/ventap/spec/BENCH/CORNER`).
+(the clean-clone run of revision 3f437d9, whose circuits, benches and configuration this
+revision keeps; its folders are `build/signoff/ventap/spec/BENCH/CORNER`). That run took
+44 minutes on 8 cores, with the planted fault.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
 | Stopband, fs/8 to fs/2, whole circuit | 40 dB min | 46.08 dB | 47.11 dB | 45.16 dB | sign-off run, `impulse` |
 | Full-scale current a side | 285 to 315 uA | 302.87 uA | 299.83 uA | 303.43 uA | sign-off run, `impulse` |
 | Stopband from tap currents, worst of 30 seeds | 36 dB min | 39.81 dB | | | sign-off run, `taps` |
-| Wake-up, release to 0.5% of final | 1 us max | 0.696 us | not finished | 0.689 us | sign-off run, `wake` |
+| Wake-up, release to 0.5% of final | 1 us max | 0.696 us | 0.686 us | 0.689 us | sign-off run, `wake` |
+| Gate line within 0.5 mV of final, after release | | 0.703 us | 0.680 us | 0.715 us | sign-off run, `wake` |
 | Power-down current | 2 uA max | | | 1.486 uA | sign-off run, `pd` |
 | Active power, -6 dBFS stream | 1.5 mW max | 0.874 mW | | | sign-off run, `stream` |
 | Stream error against the designed filter, to fs/32 | -40 dB max | -51.74 dB | | | sign-off run, `stream` |
 | Common-source excursion on an edge | 50 mV (budget) | 65.0 mV | 57.1 mV | 69.7 mV | sign-off run, `impulse` |
 | Sequencer bench failures, unknowns | 0, 0 | 0, 0 | | | sign-off run, `seq` (Icarus, RTL) |
 
-The wake run at ss_cold had not finished after 75 minutes when these figures were taken.
+Unmute comes 0.518 us after release at the default wake_cycles of 128, before the gate line
+is within 0.5 mV of its final value, so ready rises about 0.17 to 0.2 us before the output is
+within 0.5%; the lowest safe wake_cycles is listed as open in `signoff/pending`.
 The SNDR and the model agreement wait for the real-number model, and the sequencer's routing
 and slack wait for its flow script; `signoff/pending` lists these and the budgets that are
 missed. The stopband row is met on the schematic array, because the array is not drawn yet.
@@ -82,14 +87,18 @@ about 2,300 transistors besides the sequencer. One run of ngspice on one core:
 | Whole circuit, impulse bench's circuit, reltol 1e-3 (pilot, `rusage`) | 12 | 104 s | 8.7 s |
 | Wake bench's circuit with d_cosim, trtol lowered to 1 by XSPICE (pilot) | 23 | 292 s | 12.7 s |
 | Same, `xtrtol` set to 7 as the wake bench now does (pilot) | 23 | 188 s | 8.2 s |
+| Impulse bench's circuit with KLU, as every bench now runs (pilot, `rusage`) | 12 | 94 s | 7.8 s |
+| Wake bench's circuit at ss_cold with d_cosim, 50 ns lead-in, default sparse solver (pilot) | 4 | 974 s | |
+| Same with KLU (pilot) | 4 | 30 s | |
 | Delay line alone, reltol 1e-3, 300 ps step limit | 10 | 40 s | 4 s |
-| Taps bench, 25 states of 0.4 us, no clock, one seed | | 90 s | |
-| Impulse bench, tt / ss_cold | 33 | 276 s / 572 s | |
-| pd bench, two copies with the sequencer's gate netlist, ff_hot | | 335 s | |
+| Taps bench, 25 states of 0.4 us, no clock, one seed, sparse solver | | 90 s | |
+| Impulse bench, tt / ss_cold, sparse solver | 33 | 276 s / 572 s | |
+| pd bench, two copies with the sequencer's gate netlist, ff_hot, sparse solver | | 335 s | |
 
-The pilots include the operating point; a run at ss_cold costs about twice a run at tt. The
-first whole sign-off run in CI did not finish within its two hours, mostly because of the
-wake bench (see `doc/failures.rst`). Because of this cost the stream bench plays 180
+The pilots include the operating point. The first whole sign-off run in CI did not finish
+within its two hours, because of the wake bench at ss_cold: with the default sparse solver,
+factoring the matrix took nearly all of its time there (see `doc/failures.rst`). Every bench
+now runs with KLU. Because of this cost the stream bench plays 180
 periods, not the 512 of the plan, with its fs/32 low-pass shortened to 65 taps to fit, and
 the impulse bench runs one copy of the circuit: an isolated 0 in an all-ones stream, read
 over 28 periods after it and zero-padded to 48. The sequencer is held in its ready state in
