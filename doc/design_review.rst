@@ -184,8 +184,8 @@ Nothing was simulated for them before the circuit was built.
      - A wake_cycles of 64 unmutes while the gate line is still several
        millivolts off, so packets go out with the wrong gain.
      - high
-     - open: the ``wake`` bench of the clean-clone sign-off run puts the
-       line within 0.5 mV of its final value 0.680 to 0.715 us after
+     - open: the ``wake`` bench of the clean-clone sign-off run of
+       revision 3f437d9 puts the line within 0.5 mV of its final value 0.680 to 0.715 us after
        release, so the lowest safe wake_cycles is about 180 at ff_hot,
        above the default of 128, whose unmute comes at 0.518 us. The
        datasheet minimum and a wake run at that setting are not built yet.

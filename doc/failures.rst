@@ -14,7 +14,8 @@ ss_cold, 185 mV at tt and 227 mV at ff_hot against a budget of 0.1 V
 (block run of the array and bias with ideal gate drive, schematic). The line
 needs 437 to 633 ns to come back within 0.5 mV. The plan's estimate of half
 an overdrive was too low for these devices. In the whole circuit with the
-sequencer (``wake`` bench of the clean-clone sign-off run, schematic) the
+sequencer (``wake`` bench of the clean-clone sign-off run of revision
+3f437d9, schematic) the
 line is within 0.5 mV 0.680 to 0.715 us after release, later than unmute at
 0.518 us with the default wake_cycles of 128, so ready rises before the
 output has settled. The wake row itself is met (0.686 to 0.696 us). No fix
@@ -66,9 +67,9 @@ instead of 41.08 dB at tt, because each switch edge kicks the gate line and
 10 ns is a tenth of its recovery time constant. Taking 25 true operating
 points instead gave 41.08 dB, but one of the 30 mismatch seeds left an
 operating point in gmin stepping for over an hour, and a dc sweep of a
-select source stepped gmin at every point and was slower still. The bench now
-holds each state for 1 us, more than ten time constants, and reads it at its
-end: 41.08 dB at tt with no mismatch, in 3 minutes 40 seconds. States of
+select source stepped gmin at every point and was slower still. The bench
+then held each state for 1 us, more than ten time constants, and read it at
+its end: 41.08 dB at tt with no mismatch, in 3 minutes 40 seconds. States of
 0.4 us read the same levels to within 2e-5 and the same stopband to 0.01 dB
 on two mismatch seeds at tt, at 70% of the cost, so the bench now uses them.
 

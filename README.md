@@ -97,8 +97,9 @@ about 2,300 transistors besides the sequencer. One run of ngspice on one core:
 
 The pilots include the operating point. The first whole sign-off run in CI did not finish
 within its two hours, because of the wake bench at ss_cold: with the default sparse solver,
-factoring the matrix took nearly all of its time there (see `doc/failures.rst`). Every bench
-now runs with KLU. Because of this cost the stream bench plays 180
+factoring the matrix took nearly all of its time there (see the design failures, "Sign-off
+run over the CI's two hours"). Every bench now runs with KLU. Because of the cost of a clock
+period the stream bench plays 180
 periods, not the 512 of the plan, with its fs/32 low-pass shortened to 65 taps to fit, and
 the impulse bench runs one copy of the circuit: an isolated 0 in an all-ones stream, read
 over 28 periods after it and zero-padded to 48. The sequencer is held in its ready state in
