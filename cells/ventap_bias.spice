@@ -11,8 +11,8 @@ xsource tail vb vss vss sg13_lv_nmos w=0.9u l=4.3u ng=1 m=6
 + as=0.27p ad=0.27p ps=2.4u pd=2.4u
 xsourceslice tail vb vss vss sg13_lv_nmos w=0.36u l=4.3u ng=1
 + as=0.108p ad=0.108p ps=1.32u pd=1.32u
-xcascode vb vb tail vss sg13_lv_nmos w=6u l=0.5u ng=2 m=6
-+ as=2.04p ad=1.14p ps=13.36u pd=6.76u
-xcascodeslice vb vb tail vss sg13_lv_nmos w=2.4u l=0.5u ng=1
-+ as=0.72p ad=0.72p ps=5.4u pd=5.4u
+xcascode vb vb tail vss sg13_lv_nmos w=3u l=0.35u ng=2 m=6
++ as=1.02p ad=0.57p ps=7.36u pd=3.76u
+xcascodeslice vb vb tail vss sg13_lv_nmos w=1.2u l=0.35u ng=1
++ as=0.36p ad=0.36p ps=3u pd=3u
 .ends

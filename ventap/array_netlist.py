@@ -20,10 +20,11 @@ UNIT = """\
 * matching sets the source area, 3.9 um2 at gm/Id of about 9
 xsource tail vb vss vss sg13_lv_nmos w=0.9u l=4.3u ng=1
 + as=0.27p ad=0.27p ps=2.4u pd=2.4u
-* weak-inversion cascode on the same gate line, kept small because
-* its channel charge and gate area set the kick and time constant at wake
-xcascode common vb tail vss sg13_lv_nmos w=6u l=0.5u ng=2
-+ as=2.04p ad=1.14p ps=13.36u pd=6.76u
+* weak-inversion cascode on the same gate line; its channel charge in
+* power-down sets most of the wake kick, so it is short (W/L of 8.6 keeps
+* the source at 0.11 V or more at ss_cold)
+xcascode common vb tail vss sg13_lv_nmos w=3u l=0.35u ng=2
++ as=1.02p ad=0.57p ps=7.36u pd=3.76u
 * switches, minimum length for fast steering
 xswitchp outp sp common vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 + as=0.15p ad=0.15p ps=1.6u pd=1.6u
