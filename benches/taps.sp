@@ -13,6 +13,7 @@ tap currents of the drivers, array, bias and loads at static operating points
 vdd vdd 0 {vdd}
 iref 0 iref 10u
 rpd 0 pd 100
+rsleep 0 sleep 100
 rmute 0 mute 100
 rboost 0 boost 100
 
@@ -117,7 +118,7 @@ rqb23 qb23_src qb23 100
 xdac vdd 0
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23
 + qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 qb13 qb14 qb15 qb16 qb17 qb18 qb19 qb20 qb21 qb22 qb23
-+ mute pd boost iref outp outn ventap_dac
++ mute sleep pd boost iref outp outn ventap_dac
 
 xcp outp 0 cap_cmim w=25.8u l=25.8u
 xcn outn 0 cap_cmim w=25.8u l=25.8u

@@ -13,7 +13,7 @@ AFTER = 200e-9
 
 folder = Path(os.environ["SIGNOFF_DIR"])
 times, columns = read_table(folder / "wake.txt", ["out", "line"])
-(release,) = read_values(folder / "wake_final.txt", ["release"])
+release, unmute, ready = read_values(folder / "wake_final.txt", ["release", "unmute", "ready"])
 
 averaged_times, averaged = moving_average(times, columns["out"], PERIOD_S)
 final = averaged[-1]
@@ -22,4 +22,8 @@ line = settling_time(times, columns["line"], columns["line"][-1], LINE_BAND, rel
 
 print(f"time_us = {1e6 * wake:.4f}")
 print(f"line_settled_us = {1e6 * line:.4f}")
+print(f"unmute_us = {1e6 * (unmute - release):.4f}")
+print(f"ready_us = {1e6 * (ready - release):.4f}")
+# ready comes after the output's last entry into the band when this is positive
+print(f"ready_margin_ns = {1e9 * (ready - release - wake):.2f}")
 print(f"final_mv = {1e3 * final:.3f}")

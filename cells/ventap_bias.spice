@@ -1,7 +1,4 @@
-.subckt ventap_bias vdd vss iref boost vb
-
-* the gate line recovers from the wake kick with the stack's own time
-* constant, so boost and vdd are not connected here
+.subckt ventap_bias vdd vss iref pd boost sleep mute vb replica_w=29u unmute_c=3.4u
 
 * pin resistor carries only the reference, so its noise stays off the gate line
 xrpin iref vb vss rppd w=0.5u l=0.5u b=0 m=1
@@ -15,4 +12,21 @@ xcascode vb vb tail vss sg13_lv_nmos w=3u l=0.35u ng=2 m=6
 + as=1.02p ad=0.57p ps=7.36u pd=3.76u
 xcascodeslice vb vb tail vss sg13_lv_nmos w=1.2u l=0.35u ng=1
 + as=0.36p ad=0.36p ps=3u pd=3u
+
+* kick replica: its channel forms as sleep falls with the drivers' release and
+* takes back the charge that the units' channels give to the line; it hangs
+* on the line while pd or boost is high and holds its charge otherwise
+xattachpd held pd vb vss sg13_lv_nmos w=8u l=0.13u ng=4
++ as=1.2p ad=1.2p ps=9.2u pd=9.2u
+xattachboost held boost vb vss sg13_lv_nmos w=8u l=0.13u ng=4
++ as=1.2p ad=1.2p ps=9.2u pd=9.2u
+xreplica sleep held sleep vss sg13_lv_nmos w={replica_w} l=0.35u m=16
++ as={3e-7*replica_w} ad={3e-7*replica_w} ps={2*replica_w+6e-7} pd={2*replica_w+6e-7}
+
+* unmute step: every unit's common-source node falls as its current leaves
+* the switch pair for one switch, and the cascodes pull the line down; the
+* rising edge of the inverted mute puts the same charge back
+xnunmute unmute mute vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xpunmute unmute mute vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+xcunmute unmute vb cap_cmim w={unmute_c} l={unmute_c}
 .ends

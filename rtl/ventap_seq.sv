@@ -1,10 +1,13 @@
 `timescale 1ns / 1ps
 
-module ventap_seq (
+module ventap_seq #(
+    parameter int SETTLE_CYCLES = 8
+) (
     input  logic       clk,
     input  logic       pd,
     input  logic [7:0] wake_cycles,
     output logic       boost,
+    output logic       sleep,
     output logic       mute,
     output logic       ready
 );
@@ -13,6 +16,7 @@ module ventap_seq (
     logic [1:0] release_sync;
     logic       started;
     logic [8:0] remaining;
+    logic [7:0] settling;
 
     // the clock stops once ready, and pd restarts it through the reset of ready
     ventap_seq_clock_gate clock_gate (
@@ -27,28 +31,39 @@ module ventap_seq (
         else    release_sync <= {release_sync[0], 1'b1};
     end
 
-    // boost for wake_cycles clocks, then two clocks before unmute
+    // drivers leave power-down on the clock that starts boost, so the
+    // bias block holds the kick replica on the line across their release
     always_ff @(posedge gated_clk or posedge pd) begin
         if (pd) begin
             started   <= 1'b0;
             remaining <= '0;
+            settling  <= '0;
             boost     <= 1'b0;
+            sleep     <= 1'b1;
+            mute      <= 1'b1;
             ready     <= 1'b0;
         end else if (!started) begin
             if (release_sync[1]) begin
                 started   <= 1'b1;
+                sleep     <= 1'b0;
                 remaining <= {1'b0, wake_cycles} + 9'd1;
                 boost     <= wake_cycles != 8'd0;
             end
-        end else if (remaining == 9'd0) begin
+        end else if (mute) begin
+            if (remaining == 9'd0) begin
+                mute     <= 1'b0;
+                settling <= 8'(SETTLE_CYCLES > 0 ? SETTLE_CYCLES - 1 : 0);
+                ready    <= SETTLE_CYCLES == 0;
+            end else begin
+                remaining <= remaining - 9'd1;
+                boost     <= remaining > 9'd2;
+            end
+        end else if (settling == 8'd0) begin
             ready <= 1'b1;
         end else begin
-            remaining <= remaining - 9'd1;
-            boost     <= remaining > 9'd2;
+            settling <= settling - 8'd1;
         end
     end
-
-    assign mute = !ready;
 
 endmodule
 

@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
-from ventap.benchdata import (fell_back_to_transient_op, latch_faults, moving_average,
-                              periodic_difference, read_table, read_values, settling_time)
+from ventap.benchdata import (excursion, fell_back_to_transient_op, latch_faults,
+                              moving_average, periodic_difference, read_table, read_values,
+                              settling_time, value_at)
 
 
 def write(tmp_path, name, text):
@@ -94,3 +95,30 @@ def test_transient_op_fallback():
     assert fell_back_to_transient_op("Note: Transient op started\n")
     assert fell_back_to_transient_op("Warning: source stepping failed\n")
     assert not fell_back_to_transient_op("Note: Dynamic gmin stepping completed\n")
+
+
+def test_value_at_interpolates_and_refuses_outside():
+    times = np.array([0.0, 1.0, 2.0])
+    values = np.array([0.0, 10.0, 30.0])
+    assert value_at(times, values, 1.5) == pytest.approx(20.0)
+    with pytest.raises(ValueError):
+        value_at(times, values, 2.5)
+
+
+def test_excursion_keeps_the_sign_of_the_larger_side():
+    times = np.linspace(0, 10, 101)
+    rise = np.where((times > 2) & (times < 3), 0.5, 0.0)
+    dip = np.where((times > 6) & (times < 7), -0.8, 0.0)
+    assert excursion(times, rise + dip, 0, 10, 0.0) == pytest.approx(-0.8)
+    assert excursion(times, -rise - dip, 0, 10, 0.0) == pytest.approx(0.8)
+    # the window excludes the dip
+    assert excursion(times, rise + dip, 0, 5, 0.0) == pytest.approx(0.5)
+    assert excursion(times, rise + dip + 1.0, 0, 5, 1.0) == pytest.approx(0.5)
+
+
+def test_excursion_needs_the_window_inside_the_waveform():
+    times = np.linspace(0, 10, 101)
+    with pytest.raises(ValueError):
+        excursion(times, times, 5, 12, 0.0)
+    with pytest.raises(ValueError):
+        excursion(times, times, 3.01, 3.02, 0.0)

@@ -126,3 +126,19 @@ def periodic_difference(times, values, start, period, count, step):
     _, after = uniform(times, values, start, start + count * period, step)
     baseline = np.resize(before[:-1], after.size)
     return after - baseline
+
+
+def value_at(times, values, at):
+    """values interpolated at one time inside the waveform."""
+    if not times[0] <= at <= times[-1]:
+        raise ValueError(f"{at:g} s lies outside the waveform ({times[0]:g} to {times[-1]:g} s)")
+    return float(np.interp(at, times, values))
+
+
+def excursion(times, values, start, stop, reference):
+    """The largest deviation from reference between start and stop, with its sign."""
+    inside = (times >= start) & (times <= stop)
+    if not np.any(inside) or start < times[0] or stop > times[-1]:
+        raise ValueError(f"waveform does not cover {start:g} to {stop:g} s")
+    deviations = values[inside] - reference
+    return float(deviations[np.argmax(np.abs(deviations))])
