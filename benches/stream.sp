@@ -5,15 +5,17 @@ delta-sigma stream through the whole circuit at typical
 .include cells/ventap.spice
 .include build/stim/stream_din.inc
 .include build/stim/stream_ic.inc
+.include build/ventap_seq_gates.spice
 
 .param period=3.90625n edge=50p
+.csparam vdd_half={vdd/2}
 
 vdd vdd 0 {vdd}
 vclk clk_src 0 pulse(0 {vdd} {period/2} {edge} {edge} {period/2-edge} {period})
 rclk clk_src clk 100
 rdin din_src din 100
 
-* sequencer held in its ready state
+* core held in its ready state
 rpd 0 pd 100
 rsleep 0 sleep 100
 rmute 0 mute 100
@@ -22,15 +24,26 @@ iref 0 iref 10u
 
 xdut vdd 0 clk din pd sleep mute boost iref outp outn ventap_core
 
+* the sequencer's gate netlist on the same rail and clock, released after one
+* period with wake_cycles of 0, so it is ready and has gated its clock 13
+* periods later, before the power record starts
+vpdseq pd_seq_src 0 pwl(0 {vdd} {period} {vdd} {period+edge} 0)
+rpdseq pd_seq_src pd_seq 100
+rwc 0 wc 100
+xseq clk pd_seq wc wc wc wc wc wc wc wc boost_seq sleep_seq mute_seq ready vdd 0 ventap_seq
+
 xcp outp 0 cap_cmim w=25.8u l=25.8u
 xcn outn 0 cap_cmim w=25.8u l=25.8u
 
 .control
-save v(outp) v(outn) v(vdd) i(vdd)
+save v(outp) v(outn) v(vdd) i(vdd) v(ready)
 tran 20p $&stream_stop 0 300p
 meas tran idd avg i(vdd) from=$&record_start to=$&stream_stop
 let power_mw = -1e3*idd*v(vdd)[0]
 echo "power_mw = $&power_mw"
+meas tran ready_at when v(ready)=$&vdd_half rise=1
+echo "ready $&ready_at" > stream_times.txt
+echo "record $&record_start" >> stream_times.txt
 linearize v(outp) v(outn)
 let out = v(outp) - v(outn)
 set wr_singlescale

@@ -5,15 +5,21 @@ from pathlib import Path
 
 import numpy as np
 
-from ventap.benchdata import read_table
+from ventap.benchdata import read_table, read_values
 from ventap.spectra import stream_fit
 from ventap.stimulus import PERIOD_S
 
 # the stream is shorter than planned, so the fs/32 low-pass is shortened to fit
 LOWPASS_TAPS = 65
 
+folder = Path(os.environ["SIGNOFF_DIR"])
+ready, record = read_values(folder / "stream_times.txt", ["ready", "record"])
+if not ready < record:
+    raise SystemExit(f"sequencer ready at {1e9 * ready:.1f} ns, after the power record starts")
+print(f"sequencer_ready_ns = {1e9 * ready:.2f}")
+
 bits = np.loadtxt("build/stim/stream_bits.txt", dtype=int)
-times, columns = read_table(Path(os.environ["SIGNOFF_DIR"]) / "stream.txt", ["out"])
+times, columns = read_table(folder / "stream.txt", ["out"])
 
 # outp - outn falls as units move to outp, so a 1 lowers it
 fit = stream_fit(times, -columns["out"], bits, start=PERIOD_S / 2, lowpass_taps=LOWPASS_TAPS)
