@@ -1,13 +1,27 @@
 PYTHON ?= python3
 STIM := build/stim
 
-.PHONY: all stimuli seq cosim test pytest signoff demo clean
+# the layout scripts need KLayout's Python; python3 has no klayout module
+KLAYOUT_PYTHON = $(or $(PYTHON_EXE),$(error PYTHON_EXE must name the Python that has the klayout module))
+KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-all: cells/ventap_array.spice seq cosim stimuli
+.PHONY: all stimuli seq cosim layout plot test pytest signoff demo clean
+
+all: cells/ventap_array.spice layout seq cosim stimuli
 
 cells/ventap_array.spice: ventap/array_netlist.py ventap/coefficients.py
 	$(PYTHON) -m ventap.array_netlist > $@.tmp
 	mv $@.tmp $@
+
+layout: build/layout/ventap_array.gds
+
+build/layout/ventap_array.gds: layout/ventap_array.py cells/ventap_array.spice ventap/placement.py ventap/array_netlist.py
+	$(KLAYOUT_ENV) $(KLAYOUT_PYTHON) layout/ventap_array.py $@
+
+plot: doc/ventap_array.png
+
+doc/ventap_array.png: build/layout/ventap_array.gds layout/plot_array.py
+	$(KLAYOUT_ENV) $(KLAYOUT_PYTHON) layout/plot_array.py $< $@
 
 stimuli: $(STIM)/.done
 $(STIM)/.done: benches/stimuli.py ventap/modulator.py ventap/stimulus.py

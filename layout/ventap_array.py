@@ -123,10 +123,15 @@ class Unit:
         self.x_outn = self.switchn_x + self.switch_width - sum(STRIPE) / 2
         if abs(self.x_outn - (self.x_sn + M2_PITCH)) > 0.005:
             raise ValueError("switch drains are off the metal2 columns")
-        self.x_vb = self.x_outn + M2_PITCH
-        self.x_vss = self.x_vb + M2_PITCH
+        # vss columns flank the two outputs alike, and vb runs outside them:
+        # a gate line beside one output alone coupled 170 fF to outn and
+        # 18 fF to outp, which the 96 units on that side multiplied
         self.x_tail = self.source_x + sum(STRIPE) / 2
-        self.width = round(max(self.x_vss + 0.5, self.source_right + 0.4), 2)
+        self.x_vss = (self.x_outp - M2_PITCH - 0.05, self.x_outn + M2_PITCH)
+        self.x_vb = self.x_vss[0] - M2_PITCH
+        if self.x_vb - self.x_tail < 0.6:
+            raise ValueError("gate-line column runs into the tail hop")
+        self.width = round(max(self.x_vss[1] + 1.1, self.source_right + 0.4), 2)
 
         # common node route over the cascode
         self.route = (self.cascode_top + 0.21, self.cascode_top + 0.41)
@@ -157,7 +162,8 @@ class Unit:
         while x + 0.16 <= w - 0.22:
             d.box(cell, "cont", x, 0.14, x + 0.16, 0.30)
             x += 0.6
-        d.via(cell, "via1", self.x_vss, sum(self.rail) / 2)
+        for x in self.x_vss:
+            d.via(cell, "via1", x, sum(self.rail) / 2)
 
         # source: left diffusion is the tail, right diffusion goes to vss
         sx, sy = self.source_x, self.source_y
@@ -265,8 +271,9 @@ def build(path):
 
     # vss and vb grids: metal1 rails in each row, metal2 columns
     for column in range(sites_x):
-        x = column * w + unit.x_vss
-        d.box(top, "m2", x - 0.1, 0.05, x + 0.1, (sites_y - 1) * h + 0.39)
+        for x_off in unit.x_vss:
+            x = column * w + x_off
+            d.box(top, "m2", x - 0.1, 0.05, x + 0.1, (sites_y - 1) * h + 0.39)
     for column in range(1, sites_x - 1):
         x = column * w + unit.x_vb
         d.box(top, "m2", x - 0.1, h + unit.bar_mid - 0.15, x + 0.1, ROWS * h + unit.bar_mid + 0.15)
@@ -339,7 +346,7 @@ def build(path):
     x = middle_column * w + unit.x_vb
     d.box(top, "m2", x - 0.1, port_y, x + 0.1, h + unit.bar_mid)
     d.label(top, "m2pin", "vb", x - 0.1, port_y, x + 0.1, port_y + 0.4)
-    x = unit.x_vss
+    x = unit.x_vss[1]
     d.box(top, "m2", x - 0.1, port_y, x + 0.1, 0.3)
     d.label(top, "m2pin", "vss", x - 0.1, port_y, x + 0.1, port_y + 0.4)
 

@@ -40,19 +40,27 @@ def place(weights, rows=ROWS, columns=COLUMNS):
     centre_sites = local_sites[:sum(remainders) // 4]
     grid = [[None] * columns for _ in range(rows)]
 
-    # remainders around the centre
-    centre_pairs = []
+    # remainders around the centre in point-symmetric pairs, singles paired
+    # with their mirror tap, and a tap's own pair on the other diagonal from
+    # its single so that no quadrant gets two of its remainder
+    diagonals = ([], [])
     for local in centre_sites:
-        for first, second in ((0, 1), (2, 3)):
-            centre_pairs.append((_quadrant_site(local, quadrants[first], rows, columns),
-                                 _quadrant_site(local, quadrants[second], rows, columns)))
+        for diagonal, (first, second) in enumerate(((0, 1), (2, 3))):
+            diagonals[diagonal].append((_quadrant_site(local, quadrants[first], rows, columns),
+                                        _quadrant_site(local, quadrants[second], rows, columns)))
     singles = [tap for tap, r in enumerate(remainders) if r % 2]
-    pair_taps = [(a, b) for a, b in zip(singles[:len(singles) // 2],
-                                        reversed(singles[len(singles) // 2:]))]
-    pair_taps += [(tap, tap) for tap, r in enumerate(remainders) for _ in range(r // 2)]
-    for (a, b), ((row_a, col_a), (row_b, col_b)) in zip(pair_taps, centre_pairs):
-        grid[row_a][col_a] = a
-        grid[row_b][col_b] = b
+    single_diagonal = {}
+    for number, (a, b) in enumerate(zip(singles[:len(singles) // 2], reversed(singles[len(singles) // 2:]))):
+        diagonal = number % 2
+        (row_a, col_a), (row_b, col_b) = diagonals[diagonal].pop(0)
+        grid[row_a][col_a], grid[row_b][col_b] = a, b
+        single_diagonal[a], single_diagonal[b] = diagonal, diagonal
+    for tap in sorted(range(len(weights)), key=lambda t: t not in single_diagonal):
+        for _ in range(remainders[tap] // 2):
+            preferred = 1 - single_diagonal.get(tap, 1)
+            diagonal = preferred if diagonals[preferred] else 1 - preferred
+            (row_a, col_a), (row_b, col_b) = diagonals[diagonal].pop(0)
+            grid[row_a][col_a] = grid[row_b][col_b] = tap
 
     # quarters, common-centroid about each quadrant's own centre
     free = [s for s in local_sites if s not in centre_sites]
