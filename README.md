@@ -54,6 +54,16 @@ the 150 periods after the delay line fills. A record that short resolves only 1.
 the 250 kHz tone is not separated, but the shaped noise from 32 MHz up sits more than 40 dB
 below the band. `make demo` remakes it.
 
+![Drawn unit array](doc/ventap_array.png)
+
+The unit array is drawn by `layout/ventap_array.py` (`make layout`), with 192 units in 12 rows
+of 16 inside a ring of 60 dummies, 141.4 by 115.6 um. Each tap's units are spread by the
+pseudo-double-centroid placement of "Scalable Digital-to-RF Processor for Multi-standard and
+Multi-band Low Power Wireless Transmitter in 5 GHz and 60 GHz" (section 6.2.1). The sp lines
+run along the rows on Metal3 to trunks on the left, the sn lines on Metal4 to trunks on the
+right, and outp and outn are combs of Metal2 columns that rise and fall to equal buses.
+`signoff run signoff/ventap_array.toml` checks it alone. `make plot` remakes the picture.
+
 The tap weights are integers, symmetric and non-negative, and sum to exactly 192:
 
     0 0 0 1 2 4 7 10 14 17 20 21 21 20 17 14 10 7 4 2 1 0 0 0
