@@ -127,7 +127,7 @@ class Unit:
         # a gate line beside one output alone coupled 170 fF to outn and
         # 18 fF to outp, which the 96 units on that side multiplied
         self.x_tail = self.source_x + sum(STRIPE) / 2
-        self.x_vss = (self.x_outp - M2_PITCH - 0.05, self.x_outn + M2_PITCH)
+        self.x_vss = (self.x_outp - M2_PITCH, self.x_outn + M2_PITCH)
         self.x_vb = self.x_vss[0] - M2_PITCH
         if self.x_vb - self.x_tail < 0.6:
             raise ValueError("gate-line column runs into the tail hop")
