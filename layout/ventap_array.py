@@ -253,9 +253,8 @@ def build(path):
     taps_by_row = row_taps(grid)
     tracks = max(len(t) for t in taps_by_row)
 
-    drawing = Drawing()
-    d = drawing
-    unit = Unit(drawing, device_sizes(), tracks)
+    d = Drawing()
+    unit = Unit(d, device_sizes(), tracks)
     active = d.layout.create_cell("ventap_unit")
     dummy = d.layout.create_cell("ventap_dummy")
     unit.draw(active, dummy=False)
@@ -286,7 +285,7 @@ def build(path):
     left = w + unit.x_outp - 0.2
     right = COLUMNS * w + unit.x_outn + 0.2
     for y, x_off, net in ((top_bus, unit.x_outp, "outp"), (bottom_bus, unit.x_outn, "outn")):
-        d.box(top, "m3", w + unit.x_outp - 0.2, y - 0.25, COLUMNS * w + unit.x_outn + 0.2, y + 0.25)
+        d.box(top, "m3", left, y - 0.25, right, y + 0.25)
         for column in range(1, sites_x - 1):
             x = column * w + x_off
             start = h + unit.drain_via_y if net == "outp" else ROWS * h + unit.drain_via_y
