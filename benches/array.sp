@@ -32,10 +32,8 @@ alter voutn acmag=1
 ac lin 1 1meg 1meg
 let cn = -imag(i(voutn))/(2*pi*1e6)
 let cp = {$first}.cp
-let worst = cp
-if cn > cp
-  let worst = cn
-end
+* the larger of the two without an if, so that a missing side voids the figure
+let worst = (cp + cn + abs(cp - cn))/2
 let outp_ff = 1e15*cp
 let outn_ff = 1e15*cn
 let output_ff = 1e15*worst
