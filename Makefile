@@ -52,6 +52,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
+	signoff run signoff/ventap_array.toml
 	signoff run signoff/ventap.toml
 
 demo: all

@@ -81,9 +81,10 @@ On a machine with the kit under `PDK_ROOT`, ngspice 45, Yosys, Icarus Verilog, V
     make demo        # plays a delta-sigma stream through the whole circuit at tt, writes doc/stream_spectrum_tt.png
     bash .ci/run     # installs the Python packages, builds everything and runs the tests and the sign-off
 
-`.ci/run` calls `make test`, which runs the Python tests (`python3 -m pytest -q tests`) and
-`signoff run signoff/ventap.toml`. `make all` builds the array netlist, the sequencer's gate
-netlist and d_cosim library, and the bench stimuli under `build/`.
+`.ci/run` calls `make test`, which runs the Python tests (`python3 -m pytest -q tests`),
+`signoff run signoff/ventap_array.toml` and `signoff run signoff/ventap.toml`. `make all` builds
+the array netlist and its layout, the sequencer's gate netlist and d_cosim library, and the bench
+stimuli under `build/`. The layout scripts run under KLayout's Python, which `PYTHON_EXE` must name.
 
 ## Run time
 
