@@ -1,6 +1,8 @@
+import re
+
 import pytest
 
-from ventap.array_netlist import COLUMNS, ROWS
+from ventap.array_netlist import COLUMNS, DUMMIES, ROWS, device_sizes, dummy_subckt, netlist, netlist_weights
 from ventap.placement import place, row_taps
 
 WEIGHTS = [0, 0, 0, 1, 2, 4, 7, 10, 14, 17, 20, 21, 21, 20, 17, 14, 10, 7, 4, 2, 1, 0, 0, 0]
@@ -62,3 +64,22 @@ def test_rows_list_their_taps():
 def test_garbled_weights_raise(weights):
     with pytest.raises(ValueError):
         place(weights)
+
+
+def test_netlist_weights_read_back():
+    text = netlist(WEIGHTS)
+    assert netlist_weights(text) == WEIGHTS
+    assert len(re.findall(r"^xdummy\d+ vss ventap_dummy$", text, re.MULTILINE)) == DUMMIES == 60
+
+
+def test_dummy_has_every_terminal_on_vss():
+    devices = re.findall(r"^x\w+ (.*) sg13_lv_nmos", dummy_subckt(), re.MULTILINE)
+    assert len(devices) == 4
+    assert all(nodes.split() == ["vss"] * 4 for nodes in devices)
+
+
+def test_device_sizes_follow_the_unit():
+    sizes = device_sizes()
+    assert sizes["source"] == {"w": "0.9u", "l": "4.3u", "ng": "1"}
+    assert sizes["cascode"] == {"w": "3u", "l": "0.35u", "ng": "2"}
+    assert sizes["switchp"] == sizes["switchn"] == {"w": "0.5u", "l": "0.13u", "ng": "1"}

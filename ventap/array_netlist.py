@@ -69,7 +69,7 @@ def netlist(weights):
             lines.append(f"xtap{tap}_unit{unit} vss vb sp{tap} sn{tap} outp outn ventap_unit")
     lines.append("")
 
-    # the drawn ring of dummies, so that LVS sees every device of the layout
+    # the drawn ring of dummies, so that the schematic holds every device of the layout
     lines.append(f"* dummy ring around the {ROWS} x {COLUMNS} grid, every terminal on vss")
     for dummy in range(DUMMIES):
         lines.append(f"xdummy{dummy} vss ventap_dummy")
