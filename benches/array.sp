@@ -9,7 +9,8 @@ output capacitance of the unit array alone, with its drawn wiring
 
 vdd vdd 0 {vdd}
 iref 0 iref 10u
-xbias vdd 0 iref 0 vb ventap_bias
+* awake and unmuted, with the kick replica held off the line
+xbias vdd 0 iref 0 0 0 0 vb ventap_bias
 
 vhigh high 0 {vdd}
 voutp outp 0 dc {out_dc} ac 1

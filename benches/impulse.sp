@@ -35,16 +35,16 @@ xrload vdd 0 rl_p rl_n ventap_load
 itest rl_p 0 300u
 
 .control
-save v(outp) v(outn) v(rl_p) v(vdd) v(xdut.xdac.xarray.xtap11_unit0.common)
+save v(outp) v(outn) v(rl_p) v(vdd) v(xdut.xdac.xarray.cs11)
 tran 10p 128.90625n 0 300p
 let rload = (v(vdd)[0] - v(rl_p)[0])/300u
 let fullscale_ua = 1e6*(v(vdd)[0] - v(outp)[0])/rload
 echo "rload_ohm = $&rload"
 echo "fullscale_ua = $&fullscale_ua"
 * largest excursion of one unit's common-source node from its average
-meas tran cs_mean avg v(xdut.xdac.xarray.xtap11_unit0.common) from=10n to=128n
-meas tran cs_high max v(xdut.xdac.xarray.xtap11_unit0.common) from=10n to=128n
-meas tran cs_low min v(xdut.xdac.xarray.xtap11_unit0.common) from=10n to=128n
+meas tran cs_mean avg v(xdut.xdac.xarray.cs11) from=10n to=128n
+meas tran cs_high max v(xdut.xdac.xarray.cs11) from=10n to=128n
+meas tran cs_low min v(xdut.xdac.xarray.cs11) from=10n to=128n
 let cs_rise = cs_high - cs_mean
 let cs_fall = cs_mean - cs_low
 let cs_step_mv = 500*(cs_rise + cs_fall + abs(cs_rise - cs_fall))

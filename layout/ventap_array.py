@@ -25,7 +25,7 @@ LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0),
     "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0),
     "m3": (30, 0), "via3": (49, 0), "m4": (50, 0),
-    "m2pin": (10, 2), "m3pin": (30, 2),
+    "m2pin": (10, 2), "m3pin": (30, 2), "m1text": (8, 25),
 }
 
 # kit PCell geometry: contact stripe 0.07 to 0.23 in from a diffusion edge,
@@ -37,6 +37,7 @@ ENDCAP = 0.18
 VIA = 0.19
 TRACK_PITCH = 0.42
 M2_PITCH = 0.6
+PROBE_TAP = 11
 
 
 def um(text):
@@ -339,6 +340,12 @@ def build(path):
                     if upper:
                         d.box(top, "m3", x - 0.375, y_track - 0.1, x + 0.375, y_track + 0.1)
                         d.via(top, "via3", x, y_track)
+
+    # probe: common-source node of the first tap-11 unit, named for the benches
+    row, column = min((r, c) for r, taps in enumerate(grid) for c, t in enumerate(taps) if t == PROBE_TAP)
+    x = (column + 1) * w + unit.common_x
+    y = (row + 1) * h + sum(unit.route) / 2
+    top.shapes(d.layers["m1text"]).insert(db.DText(f"cs{PROBE_TAP}", db.DTrans(x, y)))
 
     # vb and vss ports on metal2 stubs below the array
     middle_column = sites_x // 2
