@@ -1,19 +1,20 @@
 gate-line kick at wake: drivers, bias, array and loads without the delay line
-* copy a boosts for 20 clocks, copy b has boost held low; every tap holds 1.
-* released at 1 us, the drivers leave power-down two clocks later, unmuted at
-* 1.6 us, back in power-down at 2.1 us and released again after the shortest
-* power-down time
+* copy a boosts for 96 clocks, the default wake_cycles, copy b has boost held low; every tap holds 1.
+* released at 50 ns, the drivers leave power-down two clocks later, unmuted
+* 0.45 us after release, back in power-down at 0.7 us and released again
+* after the shortest power-down time
 
 .include cells/ventap.spice
 
-.param period=3.90625n edge=50p release=1u start={release+2*period}
-.param unmute={release+0.6u} sleep={release+1.1u} asleep=0.4u rewake={sleep+asleep}
-.param restart={rewake+2*period} boost_time={20*period}
+.param period=3.90625n edge=50p release=0.05u start={release+2*period}
+.param unmute={release+0.45u} sleep={release+0.7u} asleep=0.4u rewake={sleep+asleep}
+.param restart={rewake+2*period} boost_time={96*period}
 .csparam release={release}
 .csparam unmute={unmute}
 .csparam sleep={sleep}
 .csparam rewake={rewake}
-.csparam stop={rewake+0.8u}
+.csparam boost_end={start+boost_time}
+.csparam stop={rewake+0.45u}
 
 vdd vdd 0 {vdd}
 iref_a 0 iref_a 10u
@@ -62,5 +63,6 @@ echo "release $&release" > kick_times.txt
 echo "unmute $&unmute" >> kick_times.txt
 echo "sleep $&sleep" >> kick_times.txt
 echo "rewake $&rewake" >> kick_times.txt
+echo "boost_end $&boost_end" >> kick_times.txt
 .endc
 .end

@@ -9,11 +9,16 @@ from ventap.benchdata import excursion, read_table, read_values, settling_time, 
 BAND = 0.5e-3
 EDGE_WINDOW = 50e-9
 BEFORE = 1e-9
+# the replica has taken its charge back 12 ns after the drivers' release
+RESIDUE_AT = 20e-9
+# the mute edge couples a spike of under a nanosecond; the step is read after it
+STEP_AT = 2e-9
+SWITCH_WINDOW = 5e-9
 
 folder = Path(os.environ["SIGNOFF_DIR"])
 times, columns = read_table(folder / "kick.txt", ["v(xa.vb)", "v(xb.vb)"])
-release, unmute, sleep, rewake = read_values(folder / "kick_times.txt",
-                                             ["release", "unmute", "sleep", "rewake"])
+release, unmute, sleep, rewake, boost_end = read_values(
+    folder / "kick_times.txt", ["release", "unmute", "sleep", "rewake", "boost_end"])
 
 
 def figures(line):
@@ -31,8 +36,11 @@ def figures(line):
     return {
         "line_asleep_v": asleep,
         "kick_mv": step_mv(release, asleep),
+        "kick_residue_mv": 1e3 * (at(release + RESIDUE_AT) - asleep),
+        "boost_end_step_mv": 1e3 * excursion(times, line, boost_end, boost_end + SWITCH_WINDOW,
+                                             at(boost_end - BEFORE)),
         "line_settled_ns": settled_ns(release, unmute - BEFORE, muted),
-        "unmute_step_mv": step_mv(unmute, muted),
+        "unmute_step_mv": 1e3 * (at(unmute + STEP_AT) - muted),
         "unmute_settled_ns": settled_ns(unmute, sleep - BEFORE, awake),
         "sleep_step_mv": step_mv(sleep, awake),
         "rewake_offset_mv": 1e3 * (at(rewake - BEFORE) - asleep),

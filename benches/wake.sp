@@ -10,7 +10,7 @@ wake-up of the whole circuit with the sequencer in d_cosim
 .param period=3.90625n edge=50p
 .param clock_start=1.5u release={clock_start + 8*period}
 .csparam release={release}
-.csparam stop={release + 0.8u}
+.csparam stop={release + 0.7u}
 .csparam vdd_half={vdd/2}
 
 vdd vdd 0 {vdd}

@@ -1,4 +1,4 @@
-.subckt ventap_bias vdd vss iref pd boost sleep mute vb replica_w=29u unmute_c=3.4u
+.subckt ventap_bias vdd vss iref pd boost sleep mute vb kick_c=20.7u unmute_c=6.1u
 
 * pin resistor carries only the reference, so its noise stays off the gate line
 xrpin iref vb vss rppd w=0.5u l=0.5u b=0 m=1
@@ -13,15 +13,17 @@ xcascode vb vb tail vss sg13_lv_nmos w=3u l=0.35u ng=2 m=6
 xcascodeslice vb vb tail vss sg13_lv_nmos w=1.2u l=0.35u ng=1
 + as=0.36p ad=0.36p ps=3u pd=3u
 
-* kick replica: its channel forms as sleep falls with the drivers' release and
-* takes back the charge that the units' channels give to the line; it hangs
-* on the line while pd or boost is high and holds its charge otherwise
-xattachpd held pd vb vss sg13_lv_nmos w=8u l=0.13u ng=4
-+ as=1.2p ad=1.2p ps=9.2u pd=9.2u
-xattachboost held boost vb vss sg13_lv_nmos w=8u l=0.13u ng=4
-+ as=1.2p ad=1.2p ps=9.2u pd=9.2u
-xreplica sleep held sleep vss sg13_lv_nmos w={replica_w} l=0.35u m=16
-+ as={3e-7*replica_w} ad={3e-7*replica_w} ps={2*replica_w+6e-7} pd={2*replica_w+6e-7}
+* kick canceller: the units' kick grows with vdd as the coupling of the
+* rising switch-gate lines does, and a capacitor whose plate falls with
+* sleep tracks it (0.64 pF, -3 mV to 0 mV of residue over the corners in
+* the kick bench); it hangs on the line while pd or boost is high and holds
+* its charge otherwise, so its load is gone once boost ends
+xattachpd held pd vb vss sg13_lv_nmos w=2u l=0.13u $ narrow, since its channel charge lands on the line as it opens
++ as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xattachboost held boost vb vss sg13_lv_nmos w=2u l=0.13u
++ as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xckick held plate cap_cmim w={kick_c} l={kick_c}
+xrplate sleep plate vss rppd w=0.5u l=9.6u b=0 m=1 $ 5 kohm, spreads the plate's edge over the drivers' own
 
 * unmute step: every unit's common-source node falls as its current leaves
 * the switch pair for one switch, and the cascodes pull the line down; the

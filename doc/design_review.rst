@@ -190,3 +190,85 @@ Nothing was simulated for them before the circuit was built.
        above the default of 128, whose unmute comes at 0.518 us. The
        datasheet minimum and a wake run at that setting are not built yet.
      - ``wake`` bench at the default only
+
+Review of the first landing
+---------------------------
+
+The circuit that landed first was read as a designer would read it, and the
+revised wake-up plan was checked by reading and arithmetic for faults in the
+wake-up path and its mode changes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 33 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R20
+     - boost drove a pin of the bias block with nothing behind it, so the
+       line recovered on the input stack alone and ready rose 0.17 to 0.2 us
+       before the output was within 0.5%.
+     - high
+     - The cascode is shorter (3 um by 0.35 um), which cut the kick from
+       187 mV to 117 mV at tt. boost holds a kick replica on the line, whose
+       channels form as the drivers leave power-down and take the kick's
+       charge back. ready rises eight clocks after unmute.
+     - ``kick`` bench with and without boost at every corner, and the
+       ``ready_after_band`` row on the ``wake`` bench at every corner
+   * - R21
+     - A sample of the line taken as pd falls races the drivers' release.
+     - high
+     - The sequencer now releases the drivers (its ``sleep`` output) on the
+       clock that raises boost, two clocks after pd falls, and the replica
+       hangs on the line from pd through boost, so no ordering rests on a
+       gate delay. No sampled voltage is used. The ``kick`` bench shows a
+       release 0.4 us after pd rose.
+     - ``kick`` bench (``rewake_offset_mv``, ``rewake_settled_ns``),
+       ``seq`` bench (drivers released at edge 3)
+   * - R22
+     - A copy gated by a sampled voltage kicks its own hold node, and a
+       branch taken off the line takes charge with it.
+     - medium
+     - No copy and no sampled voltage. The replica carries no current. Its
+       attach switches open when boost ends, and the step that this leaves
+       on the line is printed.
+     - ``kick`` bench (``boost_end_step_mv``)
+   * - R23
+     - A K-times branch cannot be both matched and fast.
+     - medium
+     - No branch. The replica's residue is set by how well its channel
+       charge tracks the units' kick over the corners, 0.1 mV (tt), -9.7 mV
+       (ss_cold) and +11.9 mV (ff_hot) 30 ns after release, not by
+       mismatch: its 16 devices have 162 um2 of gate, so their threshold
+       spread (0.3 mV) moves its charge by about 0.3%.
+     - ``kick`` bench at every corner
+   * - R24
+     - Unmute moved the line by -3.4 to -5.9 mV after boost had ended.
+     - high
+     - The inverted mute drives a 3.4 um by 3.4 um MIM capacitor onto the
+       line, which puts back the unmute step's charge (it scales with vdd
+       as the step does), and ready waits eight clocks after unmute.
+     - ``kick`` bench (``unmute_step_mv``), ``wake`` bench
+       (``ready_margin_ns``)
+   * - R25
+     - The impulse response kept 0.64 to 0.86 mV in periods 23 to 27.
+     - medium
+     - See the design notes on the impulse tail. ``tail_mv`` stays printed.
+     - ``impulse`` bench (``tail_mv``) at every corner
+   * - R26
+     - The stream bench left the sequencer out of active power.
+     - medium
+     - The stream bench holds the sequencer's gate netlist on the same rail
+       and clock. It is released with wake_cycles of 0 and has gated its
+       clock before the power record starts, which the bench checks.
+     - ``stream`` bench (``power_mw``, ``sequencer_ready_ns``)
+   * - R27
+     - CI was over its aim before the extracted array and the model joined.
+     - medium
+     - The wake bench runs 0.8 us past release instead of 1 us, because the
+       wake now ends near 0.41 us. The CPU time of every simulation in the
+       sign-off run is summed in the README.
+     - CI time of each landing

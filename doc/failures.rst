@@ -8,18 +8,67 @@ Gate-line kick at wake-up exceeds its budget
 --------------------------------------------
 
 In power-down every unit's source and cascode conduct with no drain voltage,
-so their channels are fully inverted. When mute raises both switch gates the
-channels give that charge back to the gate line, which jumps by 148 mV at
-ss_cold, 185 mV at tt and 227 mV at ff_hot against a budget of 0.1 V
-(block run of the array and bias with ideal gate drive, schematic). The line
-needs 437 to 633 ns to come back within 0.5 mV. The plan's estimate of half
-an overdrive was too low for these devices. In the whole circuit with the
-sequencer (``wake`` bench of the clean-clone sign-off run of revision
-3f437d9, schematic) the
-line is within 0.5 mV 0.680 to 0.715 us after release, later than unmute at
-0.518 us with the default wake_cycles of 128, so ready rises before the
-output has settled. The wake row itself is met (0.686 to 0.696 us). No fix
-yet; the lowest safe wake_cycles is listed as open.
+so their channels are fully inverted. When the switch gates rise the
+channels give that charge back to the gate line. With the first cascode
+(6 um by 0.5 um) the line jumped by 148 mV at ss_cold, 185 mV at tt and
+227 mV at ff_hot against a budget of 0.1 V, and in the whole circuit it was
+within 0.5 mV only 0.680 to 0.715 us after release, later than unmute, so
+ready rose before the output had settled.
+
+Block runs of the kick bench at tt (schematic array) with four cascode
+sizes confirmed the split. The kick fell from 187 mV (3 um2 of cascode gate)
+to 144, 110 and 105 mV at 1.5, 0.8 and 0.75 um2, which extrapolates to about
+78 mV with no cascode at all, so the cascode held about 60% of the kick and
+the source and the overlaps the rest. The cascode is now 3 um by 0.35 um
+(W/L of 8.6, a third of the gate area). An operating-point run of a unit
+against the stack puts its source at 0.115 V or more at ss_cold and its
+current within 1.3% (tt), 0.6% (ss_cold) and 2.1% (ff_hot) of the stack's,
+and the kick at tt fell to 117 mV. Shorter cascodes (0.25 um) were refused
+because the unit's current rose 3.4% at ff_hot, close to the full-scale
+limit.
+
+The remaining kick is taken back by the kick replica of the bias block (see
+"Kick replica matches the kick at tt only").
+
+Kick replica matches the kick at tt only
+----------------------------------------
+
+The replica is a set of devices whose gates hang on the gate line while pd
+or boost is high and whose sources and drains sit on the drivers' sleep
+net, so their channels form exactly as the units' channels empty. Three
+forms were tried in the kick bench (schematic array, boost held for 20
+clocks), by the residue on the line 30 ns after release against the kick of
+the copy without boost:
+
+* long devices like the source (8 by 9.7 um by 4.3 um): 1.2 mV at tt,
+  11 mV too much at ss_cold, 12 mV too little at ff_hot;
+* long devices plus wide short ones like the cascode (A): about twice the
+  needed charge, because the overlap of 576 um of short gate moves with the
+  full sleep swing;
+* short devices like the cascode alone (16 by 29 um by 0.35 um, kept):
+  0.1 mV at tt, 9.7 mV too much at ss_cold, 11.9 mV too little at ff_hot.
+
+Both device kinds give back at ff_hot only 0.84 times the charge they give
+at tt relative to the kick, so no mix of the two tracks the corners. The
+short form was kept because its spread is the smallest. Its residue
+recovers with the stack's own time constant, which puts the line within
+0.5 mV 109 ns (tt), 264 ns (ss_cold) and 328 ns (ff_hot) after release,
+against 364 to 429 ns without boost.
+
+The replica's own edge leads the drivers' release by the drivers' delay, so
+the line first dips (up to 81 mV for about a nanosecond) before the kick
+arrives. No unit conducts yet at that time, so the output does not see it.
+
+Unmute step cancelled by the inverted mute
+------------------------------------------
+
+At unmute each unit's common-source node falls as its current leaves the
+switch pair for one switch, and the cascodes pull the line down by 3.4 mV
+(ss_cold), 4.15 mV (tt) and 4.65 mV (ff_hot), which then takes 116 to
+171 ns to recover (kick bench, schematic). A 5 um by 5 um MIM capacitor
+from the inverted mute to the line overshot to +4.8 mV. The capacitor is now
+3.4 um by 3.4 um, and its charge scales with vdd as the step does. The
+sequencer therefore raises ready only eight clocks after unmute.
 
 Power-down leakage of the array exceeds its budget
 --------------------------------------------------
@@ -34,20 +83,44 @@ Series noise filter removed from the bias
 
 The plan's series RC filter on the gate line adds its own kT/C noise, about
 27 uV rms at 85 C, nearly all of it in band, which is about 8 dB worse than
-the mirror's own noise without a filter. The filter was removed, so boost no
-longer has a device to short, and no way was found for boost to speed the
-line without moving its settled value. boost stays a pin of the bias block
-with nothing behind it, and the sequencer's boost interval is only the
-settling time before unmute.
+the mirror's own noise without a filter. The filter was removed. boost now
+holds the kick replica on the line instead.
 
 Device count sets the simulation cost
 -------------------------------------
 
 The kit's PSP model costs about 13 us a device evaluation here, so the whole
-circuit costs far more per clock period than the plan assumed. The dummy
-ring, whose every terminal is on vss, was taken out of the simulated array
-netlist (the layout still draws it), and the benches cap the time step at
-200 ps instead of tying it to the print step.
+circuit costs far more per clock period than the plan assumed. The benches
+cap the time step at 200 ps instead of tying it to the print step. The
+array's extraction holds the 60 dummy units of the ring (300 devices, every
+terminal on vss) and each cascode as two fingers, 1,260 devices against the
+schematic's 768 active ones, and the benches simulate it as it is.
+
+Array layout, first drawings
+----------------------------
+
+* The first LVS found 768 devices against 948. Dummies written as units
+  with every port on vss keep their tail and common nodes as inner nets, so
+  netgen kept them while the drawn dummies, shorted on every terminal, were
+  dropped. The schematic's dummy is now its own subcircuit with every
+  terminal on vss.
+* DRC found 176 Metal3 and 176 Metal4 end-of-line faults (M3.c1, M4.c1),
+  because the data tracks stopped 0.1 um past their end vias. They now run
+  0.15 um past.
+* The first extraction gave outn 2,525 fF against 688 fF for outp. The gate
+  line ran 0.4 um beside outn only, and the units' transconductance
+  multiplied that coupling through the bias. A vss column now flanks each
+  output on both sides and the gate line moved outside them, which gave
+  727 to 768 fF for the worse output over the corners.
+* Taps 6 and 17 (seven units) ended up with unequal quadrants, because a
+  tap's remainder pair landed on the same diagonal as its lone remainder.
+  The pair now goes on the other diagonal.
+* The array's configuration first had only an area row, which signoff
+  refuses because no bench measures it, so its row is now the output
+  capacitance from an ac bench of the array alone.
+* The benches probe one tap-11 unit's common-source node, which the flat
+  extraction names automatically. The layout labels that net cs11 on
+  Metal1 text, and the impulse bench probes it under that name.
 
 Operating point of a latch settles at mid-rail
 ----------------------------------------------
