@@ -32,6 +32,12 @@ def flop_conditions(states, vdd_expression="vdd"):
     return "\n".join(lines) + "\n"
 
 
+def skew_start():
+    """Delay-line state of the skew bench: tap k holds (k + 1) mod 2, so with
+    bit n of din at n mod 2, tap k holds (k + n) mod 2 after edge n."""
+    return [(tap + 1) % 2 for tap in range(TAPS)]
+
+
 def main(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -43,6 +49,8 @@ def main(folder):
         flop_conditions([("xdut.xdline", ones)]) + ".ic v(xdut.xdac.vb)=0\n")
     (folder / "pd_ic.inc").write_text(flop_conditions(
         [("xa.xcore.xdline", ones), ("xb.xcore.xdline", zeros)]))
+    (folder / "skew_ic.inc").write_text(flop_conditions(
+        [("xdut.xdline", skew_start())]))
 
     # the first TAPS bits are already in the delay line when the run starts
     bits = seeded_stream(TAPS + STREAM_PERIODS, STREAM_SEED)

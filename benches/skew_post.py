@@ -1,0 +1,35 @@
+"""Tap skew at the switch gates from the skew bench."""
+
+import os
+from pathlib import Path
+
+from ventap import TAPS
+from ventap.benchdata import read_table
+from ventap.coefficients import design_weights
+from ventap.skew import clock_edges, skew_figures, tap_delays
+
+# the record holds seven edges; the first two follow the static start and
+# are left out, and the seventh only closes the period of the sixth
+EDGES = 7
+SKIPPED = 2
+
+folder = Path(os.environ["SIGNOFF_DIR"])
+taps = [tap for tap, weight in enumerate(design_weights()) if weight]
+if taps != list(range(3, TAPS - 3)):
+    raise SystemExit(f"the bench probes taps 3 to 20, the weights use {taps}")
+names = [f"v(xdut.xdac.{side}{tap})" for tap in taps for side in ("sp", "sn")]
+times, columns = read_table(folder / "skew.txt", ["v(clk)"] + names)
+
+vdd = float(os.environ["SIGNOFF_VDD"])
+edges = clock_edges(times, columns["v(clk)"], vdd / 2)
+if edges.size != EDGES:
+    raise SystemExit(f"{edges.size} clock edges in the record, {EDGES} expected")
+
+delays = {}
+for tap in taps:
+    bits = [(tap + n) % 2 for n in range(SKIPPED, EDGES - 1)]
+    difference = columns[f"v(xdut.xdac.sp{tap})"] - columns[f"v(xdut.xdac.sn{tap})"]
+    delays[tap] = tap_delays(times, edges[SKIPPED:], difference, bits)
+
+for name, value in skew_figures(delays).items():
+    print(f"{name} = {value:.3f}")
