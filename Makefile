@@ -1,7 +1,7 @@
 PYTHON ?= python3
 STIM := build/stim
 
-.PHONY: all stimuli seq cosim test pytest signoff demo clean
+.PHONY: all stimuli seq cosim test pytest signoff demo clean crossed crossed-runs skew-mismatch skew-runs
 
 all: cells/ventap_array.spice seq cosim stimuli
 
@@ -43,6 +43,50 @@ signoff: all
 demo: all
 	signoff sim signoff/ventap.toml stream --corner tt
 	$(PYTHON) -m benches.plot_stream build/signoff/ventap.sim.stream/spec/stream/tt doc/stream_spectrum_tt.png
+
+# crossed corners, run once outside CI: each block's shortest bench at every
+# crossing, three runs at a time. A run that fails still leaves its output,
+# and its missing figures count as misses in the table.
+CROSSINGS := sf fs ss_cold_1v32 ff_hot_1v08 ss_cold_bcs ff_hot_wcs
+CROSSED_RUNS := $(foreach bench,impulse pd skew kick,$(foreach corner,$(CROSSINGS),build/crossed/$(bench)/$(corner).out))
+REVISION = { git rev-parse --short HEAD; git status --porcelain -- cells benches ventap signoff corners | grep -q . && echo with uncommitted changes || true; }
+
+crossed: all
+	rm -rf build/crossed
+	mkdir -p build/crossed
+	$(REVISION) > build/crossed/revision
+	$(MAKE) -j3 crossed-runs
+	$(PYTHON) -m ventap.crossed corners/crossed.toml build/crossed doc/crossed_corners.rst
+
+crossed-runs: $(CROSSED_RUNS)
+
+build/crossed/%.out:
+	mkdir -p $(@D)
+	-/usr/bin/time -f "%U %S %e" -o build/crossed/$*.time signoff sim corners/crossed.toml \
+		$(word 1,$(subst /, ,$*)) --corner $(word 2,$(subst /, ,$*)) --out build/crossed/$* > $@ 2>&1
+
+# tap skew: ten fixed seeds of mismatch at tt, and the three locked corners
+# without mismatch
+SKEW_SEEDS := 10
+
+skew-mismatch: all
+	rm -rf build/skew
+	mkdir -p build/skew
+	$(REVISION) > build/skew/revision
+	$(MAKE) -j2 skew-runs
+	$(PYTHON) -m ventap.tap_skew build/skew doc/tap_skew.rst
+
+skew-runs: build/skew/corners.out build/skew/mismatch.out
+
+build/skew/corners.out:
+	/usr/bin/time -f "%U %S %e" -o build/skew/corners.time signoff sim signoff/ventap.toml skew \
+		--corner tt,ss_cold,ff_hot -j 1 --out build/skew/corners > $@.tmp 2>&1
+	mv $@.tmp $@
+
+build/skew/mismatch.out:
+	/usr/bin/time -f "%U %S %e" -o build/skew/mismatch.time signoff sim signoff/ventap.toml skew \
+		--corner tt --samples $(SKEW_SEEDS) -j 2 --out build/skew/mismatch > $@.tmp 2>&1
+	mv $@.tmp $@
 
 clean:
 	rm -rf build spec

@@ -8,10 +8,11 @@ from ventap.benchdata import read_table
 from ventap.coefficients import design_weights
 from ventap.skew import clock_edges, skew_figures, tap_delays
 
-# the record holds seven edges; the first two follow the static start and
-# are left out, and the seventh only closes the period of the sixth
-EDGES = 7
-SKIPPED = 2
+# the first edge follows the static start and moves the gates 3 ps earlier
+# than the edges after it, so it is left out; the last edge only closes the
+# period of the one before
+EDGES = 4
+SKIPPED = 1
 
 folder = Path(os.environ["SIGNOFF_DIR"])
 taps = [tap for tap, weight in enumerate(design_weights()) if weight]
