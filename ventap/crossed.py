@@ -184,7 +184,9 @@ def render(corners, results, limits, command, revision):
                   f"     - {passives}"]
 
     lines += ["", "A limit is that of the specification's row for the figure, a budget is the",
-              "architecture's. A figure that a run did not print counts as a miss.", "",
+              "architecture's. The power-down row is set at ff_hot alone, and every crossing",
+              "is held to its limit here all the same. A figure that a run did not print",
+              "counts as a miss.", "",
               ".. list-table:: Figures", "   :header-rows: 1", "",
               "   * - Figure", "     - Limit", "     - Budget"]
     lines += [f"     - {name}" for name in names]
