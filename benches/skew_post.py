@@ -1,11 +1,11 @@
 """Tap skew at the switch gates from the skew bench."""
 
 import os
+import re
 from pathlib import Path
 
 from ventap import TAPS
 from ventap.benchdata import read_table
-from ventap.coefficients import design_weights
 from ventap.skew import clock_edges, skew_figures, tap_delays
 
 # the first edge follows the static start and moves the gates 3 ps earlier
@@ -15,9 +15,10 @@ EDGES = 4
 SKIPPED = 1
 
 folder = Path(os.environ["SIGNOFF_DIR"])
-taps = [tap for tap, weight in enumerate(design_weights()) if weight]
+top = Path("cells/ventap.spice").read_text()
+taps = sorted(int(tap) for tap in re.findall(r"^xdrv(\d+) ", top, re.MULTILINE))
 if taps != list(range(3, TAPS - 3)):
-    raise SystemExit(f"the bench probes taps 3 to 20, the weights use {taps}")
+    raise SystemExit(f"the bench probes taps 3 to 20, cells/ventap.spice drives {taps}")
 names = [f"v(xdut.xdac.{side}{tap})" for tap in taps for side in ("sp", "sn")]
 times, columns = read_table(folder / "skew.txt", ["v(clk)"] + names)
 
