@@ -1,7 +1,13 @@
 import pytest
 
-from ventap.tap_skew import (FIGURES, analysis_seconds, read_runs, render, sample_name,
-                             worst_and_median)
+from ventap.tap_skew import (FIGURES, analysis_seconds, check_range, printed_range, read_post,
+                             read_runs, render, sample_name, worst_and_median)
+
+POST = ("skew_rms_ps = 7.320\nskew_rising_rms_ps = 8.950\nskew_falling_rms_ps = 8.610\n"
+        "skew_peak_ps = 15.913\n")
+SUMMARY = ("skew tt mismatch: skew_rms_ps=3.737..7.32(sigma 1.01), skew_rising_rms_ps=6.262..8.95"
+           "(sigma 1.08), skew_falling_rms_ps=6.035..8.61(sigma 1.14), skew_peak_ps=9.819..15.913"
+           "(sigma 1.74)\n")
 
 
 def line(name, rms, rising=None, falling=None):
@@ -60,3 +66,27 @@ def test_render_judges_the_worst_seed():
     text = render(corners, samples, seconds, "abc1234", "make skew-mismatch")
     assert "     - 5.20 ps\n     - 4.60 ps\n     - 5 ps\n     - over budget" in text
     assert len(FIGURES) == 3
+
+
+def test_read_post_known_log():
+    figures = read_post(POST)
+    assert figures["skew_rms_ps"] == 7.32
+    assert figures["skew_falling_rms_ps"] == 8.61
+
+
+@pytest.mark.parametrize("text", ["", "skew_rms_ps = 7.320\n", POST + "Traceback (most recent call last):\n",
+                                  POST.replace("7.320", "nan"), POST.replace("7.320", "7,32")])
+def test_read_post_rejects_garbled(text):
+    with pytest.raises(ValueError):
+        read_post(text)
+
+
+def test_printed_range_and_check():
+    assert printed_range(SUMMARY, "skew_rms_ps") == (3.737, 7.32)
+    assert printed_range(SUMMARY, "skew_rising_rms_ps") == (6.262, 8.95)
+    with pytest.raises(ValueError):
+        printed_range("skew tt: skew_rms_ps=4.046\n", "skew_rms_ps")
+    low = read_post(POST.replace("7.320", "3.737").replace("8.950", "6.262").replace("8.610", "6.035"))
+    check_range({sample_name(1): read_post(POST), sample_name(2): low}, SUMMARY)
+    with pytest.raises(ValueError):
+        check_range({sample_name(1): read_post(POST)}, SUMMARY)

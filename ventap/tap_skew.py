@@ -2,7 +2,9 @@
 
     python3 -m ventap.tap_skew build/skew doc/tap_skew.rst
 
-Reads what `signoff sim` printed (RUNS/corners.out, RUNS/mismatch.out), each
+Reads what `signoff sim` printed for the corners (RUNS/corners.out), each
+seed's figures from the post script's log in its run folder, held against
+the range that `signoff sim` printed for the seeds (RUNS/mismatch.out), each
 run's ngspice log for its analysis time, and RUNS/revision."""
 
 import re
@@ -17,6 +19,7 @@ CORNERS = ["tt", "ss_cold", "ff_hot"]
 SEEDS = 10
 BUDGET_PS = 5.0
 FIGURES = ["skew_rms_ps", "skew_rising_rms_ps", "skew_falling_rms_ps"]
+POST_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 ANALYSIS_TIME = re.compile(r"^Total analysis time \(seconds\) = (\S+)", re.MULTILINE)
 
 
@@ -35,6 +38,50 @@ def read_runs(text, names):
             raise ValueError(f"the skew run {name} printed no {missing}")
         runs[name] = figures
     return runs
+
+
+def read_post(text):
+    """Figures that the post script printed as 'name = value' lines."""
+    figures = {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        match = POST_LINE.match(line.strip())
+        if not match:
+            raise ValueError(f"cannot read {line!r} in the post script's log")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise ValueError(f"{match.group(2)!r} of {match.group(1)} is not a number") from None
+        if not np.isfinite(value):
+            raise ValueError(f"{match.group(1)} is not finite")
+        figures[match.group(1)] = value
+    missing = [figure for figure in FIGURES if figure not in figures]
+    if missing:
+        raise ValueError(f"the post script's log lacks {missing}")
+    return figures
+
+
+def printed_range(text, figure):
+    """Least and greatest value of a figure over the samples, from the line
+    that `signoff sim` prints for a mismatch run (name=low..high(sigma s))."""
+    found = re.findall(rf"\b{figure}=(\S+?)\.\.(\S+?)\(sigma", text)
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} printed ranges of {figure}, one is expected")
+    try:
+        return float(found[0][0]), float(found[0][1])
+    except ValueError:
+        raise ValueError(f"cannot read the printed range of {figure}") from None
+
+
+def check_range(samples, text):
+    """The seeds read from their logs must span the range that was printed."""
+    for figure in FIGURES:
+        low, high = printed_range(text, figure)
+        values = [figures[figure] for figures in samples.values()]
+        if not (np.isclose(min(values), low, rtol=2e-3) and np.isclose(max(values), high, rtol=2e-3)):
+            raise ValueError(f"{figure} of the seeds spans {min(values)} to {max(values)}, "
+                             f"signoff sim printed {low} to {high}")
 
 
 def analysis_seconds(log_text):
@@ -129,7 +176,13 @@ def main(argv):
         if not path.is_file():
             raise SystemExit(f"{path} is missing; run make skew-mismatch")
     corners = read_runs((runs / "corners.out").read_text(), CORNERS)
-    samples = read_runs((runs / "mismatch.out").read_text(), names)
+    samples = {}
+    for name in names:
+        log = runs / "mismatch" / "spec" / "skew" / name / "post.log"
+        if not log.is_file():
+            raise SystemExit(f"{log} is missing")
+        samples[name] = read_post(log.read_text())
+    check_range(samples, (runs / "mismatch.out").read_text())
     seconds = run_logs(runs / "corners", CORNERS)
     seconds.update(run_logs(runs / "mismatch", names))
     text = render(corners, samples, seconds, read_revision(runs / "revision"), "make skew-mismatch")
