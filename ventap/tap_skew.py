@@ -119,8 +119,9 @@ def render(corners, samples, seconds, revision, command):
         "the rising and falling figures take one direction alone. The architecture",
         f"budgets {BUDGET_PS:g} ps rms for skew_rms_ps.", "",
         "Systematic skew", "---------------", "",
-        "Without mismatch the driver is symmetric, so rising and falling data cross",
-        "at the same time and the skew comes from the load of each tap's units.", "",
+        "Without mismatch the two halves of the driver are equal, so rising and",
+        "falling data cross at the same time, and the skew follows the load of each",
+        "tap's units on its q line and its switch gates.", "",
         ".. list-table::", "   :header-rows: 1", "",
         "   * - Corner", "     - skew_rms_ps", "     - skew_rising_rms_ps",
         "     - skew_falling_rms_ps", "     - skew_peak_ps", "     - Mean delay",
@@ -133,7 +134,9 @@ def render(corners, samples, seconds, revision, command):
                   f"     - {seconds[name]:.0f} s"]
 
     lines += ["", "Mismatch", "--------", "",
-              f"The kit's mismatch models are drawn with the fixed seeds 1 to {len(samples)} at tt.", "",
+              f"The kit's mismatch models are drawn with the fixed seeds 1 to {len(samples)} at tt.",
+              "Mismatch makes the rising and falling delays of a tap differ, so each",
+              "direction alone spreads more than their mean.", "",
               ".. list-table::", "   :header-rows: 1", "",
               "   * - Figure", "     - Worst", "     - Median", "     - Budget", "     - Worst against budget"]
     for figure in FIGURES:
