@@ -105,6 +105,16 @@ q buffers gave 3.2 ps rms but leaked 648 nA in power-down, over the 500 nA
 share of the delay line and drivers. Not fixed yet: a wider long-channel q
 buffer or a dummy load on the small taps' q lines are the candidates.
 
+The skew bench holds the drivers with their real array loads and gives 4.05
+ps rms at tt, 4.29 ps at ss_cold and 5.23 ps at ff_hot (schematic, revision
+0ec01e8). Under the kit's mismatch at tt, 10 fixed seeds give 6.30 ps median
+and 7.32 ps worst, and only one seed is within the 5 ps. Taking the random
+part as the root-sum-square remainder, it is about 4.8 ps median and 6.1 ps
+worst, so removing the systematic spread of the q-line loading alone would
+not bring the worst seed within the budget. The seeds and corners are
+listed in the tap-skew report ("Tap skew", sections "Systematic skew" and
+"Mismatch").
+
 Sign-off run over the CI's two hours
 ------------------------------------
 

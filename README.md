@@ -102,6 +102,7 @@ about 2,300 transistors besides the sequencer. One run of ngspice on one core:
 | Taps bench, 25 states of 0.4 us, no clock, one seed, sparse solver | | 90 s | |
 | Impulse bench, tt / ss_cold, sparse solver | 33 | 276 s / 572 s | |
 | pd bench, two copies with the sequencer's gate netlist, ff_hot, sparse solver | | 335 s | |
+| Skew bench, whole circuit but the sequencer, 5 ps step limit, tt (`rusage`) | 3.6 | 189 s | 53 s |
 
 The pilots include the operating point. The first whole sign-off run in CI did not finish
 within its two hours, because of the wake bench at ss_cold: with the default sparse solver,
