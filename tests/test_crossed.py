@@ -69,12 +69,13 @@ def write_runs(folder, corners, stopband=46.025, fullscale=306.73, drop=None):
 
 
 def test_read_printed_known_line():
-    figures, netlist = read_printed(PRINTED["impulse"].format(corner="sf", stopband=46.0,
+    figures, netlist, message = read_printed(PRINTED["impulse"].format(corner="sf", stopband=46.0,
                                                               fullscale=305.1) + TAIL,
                                     "impulse", "sf")
     assert figures == {"rload_ohm": 1560.1, "fullscale_ua": 305.1, "cs_step_mv": 81.076,
                        "stopband_db": 46.0, "tail_mv": 0.5952}
     assert netlist == "schematic"
+    assert message is None
     # another corner's line is not read
     assert read_printed(PRINTED["kick"].format(corner="fs"), "kick", "sf")[0] == {}
 
@@ -87,9 +88,33 @@ def test_read_printed_rejects_garbled(line):
         read_printed(line, "kick", "sf")
 
 
+FAILED = ("pd ss_cold_bcs: ngspice: Error: Transient op failed, timestep too small and 6 more; "
+          "see build/crossed/pd/ss_cold_bcs/spec/pd/ss_cold_bcs/run.log\n")
+
+
+def test_failed_run_gives_its_message():
+    figures, _, message = read_printed(FAILED, "pd", "ss_cold_bcs", failed=True)
+    assert figures == {}
+    assert message == "ngspice: Error: Transient op failed, timestep too small and 6 more"
+    # the same line from a run that exited 0 is garbled
+    with pytest.raises(ValueError):
+        read_printed(FAILED, "pd", "ss_cold_bcs")
+
+
+def test_failed_run_is_a_miss_with_its_message(tmp_path):
+    write_runs(tmp_path, ["sf", "ff_hot_wcs"])
+    (tmp_path / "pd" / "sf.out").write_text(FAILED.replace("ss_cold_bcs", "sf") + TAIL)
+    (tmp_path / "pd" / "sf.time").write_text("Command exited with non-zero status 1\n311.2 0.9 311.7\n")
+    text, misses = render(crossings(CONFIG, LOCKED), collect(tmp_path, ["sf", "ff_hot_wcs"]),
+                          spec_limits(LOCKED), "make crossed", "abc1234")
+    assert ("pd", "idd_ua", "sf", None, "miss") in misses
+    assert "     - 312 s, schematic, failed" in text
+    assert "- pd at sf: ngspice: Error: Transient op failed" in text
+
+
 def test_read_time():
-    assert read_time("100.5 0.5 102.0") == pytest.approx(101.0)
-    assert read_time("Command exited with non-zero status 1\n20.0 1.0 22.0\n") == pytest.approx(21.0)
+    assert read_time("100.5 0.5 102.0") == (pytest.approx(101.0), False)
+    assert read_time("Command exited with non-zero status 1\n20.0 1.0 22.0\n") == (pytest.approx(21.0), True)
     with pytest.raises(ValueError):
         read_time("100.5 0.5")
     with pytest.raises(ValueError):

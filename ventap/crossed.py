@@ -33,39 +33,51 @@ PAIR = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)=(\S+)$")
 NETLIST = re.compile(r"^Not a sign-off\. (\w+) of ")
 
 
-def read_printed(text, bench, corner):
-    """Figures and netlist kind of one `signoff sim` run. A run that printed
-    no figure line gives no figures; a figure line that cannot be read is
-    an error."""
+def read_printed(text, bench, corner, failed=False):
+    """Figures, netlist kind and failure message of one `signoff sim` run.
+    A run that printed no figure line gives no figures. A figure line that
+    cannot be read is an error, unless the run failed: then signoff prints
+    the failure in its place, and that is returned as the message."""
     figures = {}
     netlist = None
+    message = None
     for line in text.splitlines():
         match = FIGURE_LINE.match(line)
         if match and match.group(1) == bench and match.group(2) == corner:
-            if figures:
+            if figures or message:
                 raise ValueError(f"two figure lines for {bench} at {corner}")
-            for item in match.group(3).split(", "):
-                pair = PAIR.match(item.strip())
-                if not pair:
-                    raise ValueError(f"cannot read {item!r} in the figures of {bench} at {corner}")
-                try:
-                    value = float(pair.group(2))
-                except ValueError:
-                    raise ValueError(f"{pair.group(2)!r} of {bench} at {corner} is not a number") from None
-                if not math.isfinite(value):
-                    raise ValueError(f"{pair.group(1)} of {bench} at {corner} is not finite")
-                figures[pair.group(1)] = value
-            if not figures:
-                raise ValueError(f"the figure line of {bench} at {corner} is empty")
+            try:
+                figures = _read_pairs(match.group(3), bench, corner)
+            except ValueError:
+                if not failed:
+                    raise
+                message = match.group(3).split("; see ")[0].strip()
         netlist_match = NETLIST.match(line)
         if netlist_match:
             netlist = netlist_match.group(1).lower()
-    return figures, netlist
+    return figures, netlist, message
+
+
+def _read_pairs(text, bench, corner):
+    figures = {}
+    for item in text.split(", "):
+        pair = PAIR.match(item.strip())
+        if not pair:
+            raise ValueError(f"cannot read {item!r} in the figures of {bench} at {corner}")
+        try:
+            value = float(pair.group(2))
+        except ValueError:
+            raise ValueError(f"{pair.group(2)!r} of {bench} at {corner} is not a number") from None
+        if not math.isfinite(value):
+            raise ValueError(f"{pair.group(1)} of {bench} at {corner} is not finite")
+        figures[pair.group(1)] = value
+    return figures
 
 
 def read_time(text):
     """CPU seconds (user plus system) from the last line that GNU time
-    wrote with -f "%U %S %e"; a failed command adds a line above it."""
+    wrote with -f "%U %S %e", and whether the command failed, which GNU
+    time reports on a line above it."""
     lines = text.strip().splitlines()
     parts = lines[-1].split() if lines else []
     if len(parts) != 3:
@@ -74,7 +86,9 @@ def read_time(text):
         user, system, _ = (float(part) for part in parts)
     except ValueError:
         raise ValueError(f"the time line {text!r} holds a value that is not a number") from None
-    return user + system
+    failed = any(line.startswith("Command exited with non-zero status") or
+                 line.startswith("Command terminated by signal") for line in lines[:-1])
+    return user + system, failed
 
 
 def read_revision(path):
@@ -148,8 +162,8 @@ def bounds_text(bounds, unit):
 
 
 def collect(runs, corners):
-    """Figures, netlist kinds and CPU seconds of every bench at every
-    crossing. A missing output or time file is an error, because the run
+    """Figures, netlist kinds, CPU seconds and failure messages of every
+    bench at every crossing. A missing output or time file is an error, because the run
     was not made."""
     runs = Path(runs)
     results = {}
@@ -160,8 +174,11 @@ def collect(runs, corners):
             for path in (out, time):
                 if not path.is_file():
                     raise ValueError(f"{path} is missing; run make crossed")
-            figures, netlist = read_printed(out.read_text(), bench, corner)
-            results[bench, corner] = (figures, netlist, read_time(time.read_text().strip()))
+            seconds, failed = read_time(time.read_text())
+            figures, netlist, message = read_printed(out.read_text(), bench, corner, failed)
+            if failed and message is None:
+                message = "the run failed and printed no reason"
+            results[bench, corner] = (figures, netlist, seconds, message)
     return results
 
 
@@ -211,8 +228,14 @@ def render(corners, results, limits, command, revision):
     for bench in BENCHES:
         lines.append(f"   * - {bench}")
         for name in names:
-            _, netlist, seconds = results[bench, name]
-            lines.append(f"     - {seconds:.0f} s, {netlist or 'no netlist printed'}")
+            _, netlist, seconds, message = results[bench, name]
+            state = ", failed" if message else ""
+            lines.append(f"     - {seconds:.0f} s, {netlist or 'no netlist printed'}{state}")
+    failures = [(bench, name, results[bench, name][3]) for bench in BENCHES for name in names
+                if results[bench, name][3]]
+    if failures:
+        lines += ["", "These runs failed, and signoff printed:", ""]
+        lines += [f"- {bench} at {name}: {message}" for bench, name, message in failures]
     return "\n".join(lines) + "\n", misses
 
 
