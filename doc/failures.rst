@@ -115,6 +115,20 @@ not bring the worst seed within the budget. The seeds and corners are
 listed in the tap-skew report ("Tap skew", sections "Systematic skew" and
 "Mismatch").
 
+Power-down bench fails its operating point at ss, 1.08 V, -20 C
+--------------------------------------------------------------
+
+With KLU, the pd bench's operating point fails at the locked ss_cold corner
+and at the crossing ss_cold_bcs: gmin and source stepping fail, the
+transient operating point stops with "timestep too small", and the run
+gives no figure. The power-down row is set at ff_hot alone, so the sign-off
+run never meets it. The same deck at ss_cold_bcs with the default sparse
+solver converges by gmin stepping and gives 0.0016 uA with every latch on a
+rail, and with KLU but typical resistors it still fails, so the solver, not
+the resistor corner, is the trigger. The bench keeps KLU, which every bench
+needs for its run time, and the item stays open until the pd bench has its
+own way through the operating point at the slow corners.
+
 Sign-off run over the CI's two hours
 ------------------------------------
 
