@@ -124,10 +124,10 @@ transient operating point stops with "timestep too small", and the run
 gives no figure. The power-down row is set at ff_hot alone, so the sign-off
 run never meets it. The same deck at ss_cold_bcs with the default sparse
 solver converges by gmin stepping and gives 0.0016 uA with every latch on a
-rail, and with KLU but typical resistors it still fails, so the solver, not
-the resistor corner, is the trigger. The bench keeps KLU, which every bench
-needs for its run time, and the item stays open until the pd bench has its
-own way through the operating point at the slow corners.
+rail. With KLU and typical resistors the operating point still falls back to
+a transient one, which the bench rejects, so the solver and not the resistor
+corner is the trigger. KLU is set for every bench in the configuration's
+spice options, so the pd bench keeps it, and the item stays open.
 
 Sign-off run over the CI's two hours
 ------------------------------------
