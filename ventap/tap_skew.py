@@ -32,7 +32,7 @@ def read_runs(text, names):
     printed no figures is an error."""
     runs = {}
     for name in names:
-        figures, _ = read_printed(text, "skew", name)
+        figures, _, _ = read_printed(text, "skew", name)
         missing = [figure for figure in FIGURES if figure not in figures]
         if missing:
             raise ValueError(f"the skew run {name} printed no {missing}")
