@@ -94,12 +94,12 @@ skew-mismatch: all
 skew-runs: build/skew/corners.out build/skew/mismatch.out
 
 build/skew/corners.out:
-	/usr/bin/time -f "%U %S %e" -o build/skew/corners.time signoff sim signoff/ventap.toml skew \
+	/usr/bin/time -f "%U %S %e" -o build/skew/corners.time signoff sim corners/crossed.toml skew \
 		--corner tt,ss_cold,ff_hot -j 1 --out build/skew/corners > $@.tmp 2>&1
 	mv $@.tmp $@
 
 build/skew/mismatch.out:
-	/usr/bin/time -f "%U %S %e" -o build/skew/mismatch.time signoff sim signoff/ventap.toml skew \
+	/usr/bin/time -f "%U %S %e" -o build/skew/mismatch.time signoff sim corners/crossed.toml skew \
 		--corner tt --samples $(SKEW_SEEDS) -j 2 --out build/skew/mismatch > $@.tmp 2>&1
 	mv $@.tmp $@
 

@@ -153,8 +153,8 @@ def render(corners, samples, seconds, revision, command):
         lines += [f"   * - {seed}"] + [f"     - {figures[figure]:.2f}" for figure in FIGURES]
         lines.append(f"     - {seconds[sample_name(seed)]:.0f} s")
 
-    lines += ["", "The corners are ``signoff sim signoff/ventap.toml skew --corner tt,ss_cold,ff_hot``",
-              f"and the seeds ``signoff sim signoff/ventap.toml skew --corner tt --samples {len(samples)}``,",
+    lines += ["", "The corners are ``signoff sim corners/crossed.toml skew --corner tt,ss_cold,ff_hot``",
+              f"and the seeds ``signoff sim corners/crossed.toml skew --corner tt --samples {len(samples)}``,",
               "each run on one core, on the schematics of revision " + revision + ".",
               "The analysis time is ngspice's own, operating point and transient."]
     return "\n".join(lines) + "\n"
