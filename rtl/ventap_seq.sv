@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 module ventap_seq #(
-    parameter int SETTLE_CYCLES = 16
+    parameter int SETTLE_CYCLES = 24
 ) (
     input  logic       clk,
     input  logic       pd,
