@@ -215,7 +215,7 @@ wake-up path and its mode changes.
      - The cascode is shorter (3 um by 0.35 um), which cut the kick from
        187 mV to 117 mV at tt. boost holds a kick replica on the line, whose
        channels form as the drivers leave power-down and take the kick's
-       charge back. ready rises eight clocks after unmute.
+       charge back. ready rises 24 clocks after unmute.
      - ``kick`` bench with and without boost at every corner, and the
        ``ready_after_band`` row on the ``wake`` bench at every corner
    * - R21
@@ -240,17 +240,17 @@ wake-up path and its mode changes.
      - A K-times branch cannot be both matched and fast.
      - medium
      - No branch. The replica's residue is set by how well its channel
-       charge tracks the units' kick over the corners, 0.1 mV (tt), -9.7 mV
-       (ss_cold) and +11.9 mV (ff_hot) 30 ns after release, not by
-       mismatch: its 16 devices have 162 um2 of gate, so their threshold
+       charge tracks the units' kick over the corners (see the design
+       failures, "Kick replica matches the kick at tt only"), not by
+       mismatch: its 16 devices have 193 um2 of gate, so their threshold
        spread (0.3 mV) moves its charge by about 0.3%.
      - ``kick`` bench at every corner
    * - R24
      - Unmute moved the line by -3.4 to -5.9 mV after boost had ended.
      - high
-     - The inverted mute drives a 3.4 um by 3.4 um MIM capacitor onto the
+     - The inverted mute drives a 6.1 um by 6.1 um MIM capacitor onto the
        line, which puts back the unmute step's charge (it scales with vdd
-       as the step does), and ready waits eight clocks after unmute.
+       as the step does), and ready waits 24 clocks after unmute.
      - ``kick`` bench (``unmute_step_mv``), ``wake`` bench
        (``ready_margin_ns``)
    * - R25
@@ -268,7 +268,8 @@ wake-up path and its mode changes.
    * - R27
      - CI was over its aim before the extracted array and the model joined.
      - medium
-     - The wake bench runs 0.8 us past release instead of 1 us, because the
-       wake now ends near 0.41 us. The CPU time of every simulation in the
-       sign-off run is summed in the README.
+     - The wake bench runs 0.7 us past release instead of 1 us, because the
+       wake now ends near 0.45 us, and the skew bench, which has no row, runs
+       outside CI. The CPU time of the whole sign-off run is printed by CI and
+       given in the README.
      - CI time of each landing

@@ -28,47 +28,69 @@ because the unit's current rose 3.4% at ff_hot, close to the full-scale
 limit.
 
 The remaining kick is taken back by the kick replica of the bias block (see
-"Kick replica matches the kick at tt only").
-
-Kick replica matches the kick at tt only
+"Kick replica matches the kick at tt only
 ----------------------------------------
 
 The replica is a set of devices whose gates hang on the gate line while pd
 or boost is high and whose sources and drains sit on the drivers' sleep
 net, so their channels form exactly as the units' channels empty. Three
-forms were tried in the kick bench (schematic array, boost held for 20
-clocks), by the residue on the line 30 ns after release against the kick of
-the copy without boost:
+forms were tried in the kick bench on the schematic array (boost held for
+20 clocks), read as the residue on the line 30 ns after release:
 
 * long devices like the source (8 by 9.7 um by 4.3 um): 1.2 mV at tt,
   11 mV too much at ss_cold, 12 mV too little at ff_hot;
-* long devices plus wide short ones like the cascode (A): about twice the
+* long devices plus wide short ones like the cascode: about twice the
   needed charge, because the overlap of 576 um of short gate moves with the
   full sleep swing;
-* short devices like the cascode alone (16 by 29 um by 0.35 um, kept):
-  0.1 mV at tt, 9.7 mV too much at ss_cold, 11.9 mV too little at ff_hot.
+* short devices like the cascode alone (16 by 29 um by 0.35 um): 0.1 mV at
+  tt, 9.7 mV too much at ss_cold, 11.9 mV too little at ff_hot.
 
 Both device kinds give back at ff_hot only 0.84 times the charge they give
-at tt relative to the kick, so no mix of the two tracks the corners. The
-short form was kept because its spread is the smallest. Its residue
-recovers with the stack's own time constant, which puts the line within
-0.5 mV 109 ns (tt), 264 ns (ss_cold) and 328 ns (ff_hot) after release,
-against 364 to 429 ns without boost.
+at tt, relative to the kick, so no mix of the two tracks the corners.
+
+The drawn array moved the balance. The switch-gate lines couple to the gate
+line, so on the extracted array the kick grows with vdd, and the short
+replica of 29 um left 11.9 mV (tt), 2.6 mV (ss_cold) and 25.6 mV (ff_hot)
+20 ns after release (kick bench, extracted array, 8 um attach switches).
+Because the kick follows vdd, a MIM capacitor of 0.64 pF whose plate falls
+with sleep was tried next. Its first run stopped at ff_hot with "timestep
+too small" at the plate's edge, and a second run with 5 kohm in series with
+the plate had not finished at any corner after 24 minutes, against 11
+minutes for the replica, so it was dropped. The replica is now 16 devices of
+34.4 um by 0.35 um, which puts the expected residue near +12 mV at ff_hot and
+-12 mV at ss_cold, and its attach switches are 2 um wide, so that their own
+channel charge moves the line less when boost ends. The sign-off run gives
+its figures.
 
 The replica's own edge leads the drivers' release by the drivers' delay, so
-the line first dips (up to 81 mV for about a nanosecond) before the kick
-arrives. No unit conducts yet at that time, so the output does not see it.
+the line first dips for about a nanosecond before the kick arrives. No unit
+conducts yet at that time, so the output does not see it, but kick_mv
+(the largest excursion within 50 ns) reads that dip.
 
 Unmute step cancelled by the inverted mute
 ------------------------------------------
 
 At unmute each unit's common-source node falls as its current leaves the
 switch pair for one switch, and the cascodes pull the line down by 3.4 mV
-(ss_cold), 4.15 mV (tt) and 4.65 mV (ff_hot), which then takes 116 to
-171 ns to recover (kick bench, schematic). A 5 um by 5 um MIM capacitor
-from the inverted mute to the line overshot to +4.8 mV. The capacitor is now
-3.4 um by 3.4 um, and its charge scales with vdd as the step does. The
-sequencer therefore raises ready only eight clocks after unmute.
+(ss_cold), 4.15 mV (tt) and 4.65 mV (ff_hot), which then took 116 to
+171 ns to recover (kick bench, schematic array). A 3.4 um by 3.4 um MIM
+capacitor from the inverted mute to the line cancelled that on the
+schematic, but on the extracted array the falling switch-gate lines add
+their own coupling, and the step was -6.8 mV at ff_hot with that capacitor
+and +2.6 mV with 7.3 um by 7.3 um (read 2 ns after the mute edge, whose own
+spike lasts under a nanosecond). The capacitor is now 6.1 um by 6.1 um,
+interpolated between those runs, and its charge scales with vdd as the
+coupling does. The sequencer raises ready 24 clocks after unmute, so that
+the residue of that step and the replica's attach switch opening at the end
+of boost are inside the band before ready.
+
+Layout builds in parallel collide
+---------------------------------
+
+Three copies of the project built their layouts at the same moment, and one
+stopped inside the kit's PCell library, which writes and removes one fixed
+file under /tmp. The Makefile builds the layout once, and the crossed-corner
+runs start only after it.
 
 Power-down leakage of the array exceeds its budget
 --------------------------------------------------

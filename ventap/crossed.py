@@ -58,19 +58,24 @@ def read_printed(text, bench, corner, failed=False):
     return figures, netlist, message
 
 
+def finite_number(text, what):
+    """text as a finite float, or a ValueError that names what it is."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError(f"{text!r} of {what} is not a number") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{what} is not finite")
+    return value
+
+
 def _read_pairs(text, bench, corner):
     figures = {}
     for item in text.split(", "):
         pair = PAIR.match(item.strip())
         if not pair:
             raise ValueError(f"cannot read {item!r} in the figures of {bench} at {corner}")
-        try:
-            value = float(pair.group(2))
-        except ValueError:
-            raise ValueError(f"{pair.group(2)!r} of {bench} at {corner} is not a number") from None
-        if not math.isfinite(value):
-            raise ValueError(f"{pair.group(1)} of {bench} at {corner} is not finite")
-        figures[pair.group(1)] = value
+        figures[pair.group(1)] = finite_number(pair.group(2), f"{pair.group(1)} of {bench} at {corner}")
     return figures
 
 

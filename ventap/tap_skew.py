@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ventap.crossed import read_printed, read_revision
+from ventap.crossed import finite_number, read_printed, read_revision
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 SEEDS = 10
@@ -49,13 +49,7 @@ def read_post(text):
         match = POST_LINE.match(line.strip())
         if not match:
             raise ValueError(f"cannot read {line!r} in the post script's log")
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise ValueError(f"{match.group(2)!r} of {match.group(1)} is not a number") from None
-        if not np.isfinite(value):
-            raise ValueError(f"{match.group(1)} is not finite")
-        figures[match.group(1)] = value
+        figures[match.group(1)] = finite_number(match.group(2), match.group(1))
     missing = [figure for figure in FIGURES if figure not in figures]
     if missing:
         raise ValueError(f"the post script's log lacks {missing}")
