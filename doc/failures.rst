@@ -180,49 +180,75 @@ stimulus files.
 Common-source node moves more than 50 mV on an edge
 ---------------------------------------------------
 
-The impulse bench prints the largest excursion of one tap-11 unit's
-common-source node from its average: 65.0 mV at tt, 57.1 mV at ss_cold and
-69.7 mV at ff_hot (sign-off run, schematic), against the plan's 50 mV. The
-switch gates cross high, but not high enough to hold the node while the
-current changes sides. No fix yet: a higher crossing needs a slower falling
-edge or a faster rising one in the driver's output stage, and the edge
-asymmetry that this causes is only measured once the model bench exists. The
-stopband rows are met with this excursion.
+On the extracted array the impulse bench gives 136.0 mV at tt and 122.3 mV
+at ff_hot, against the plan's 50 mV (65.0 mV at tt on the schematic of the
+first landing). Most of each gate line's capacitance couples to the lines
+of the neighbouring taps (sp11 has 166 fF, 44 fF of it to sp10 and 44 fF to
+sp12). When tap 11 changes, the falling line of tap 10 holds back the rising
+sn11, whose 10-90% rise is about 560 ps against a 300 ps fall of sp11, so
+the gates cross near 0.7 V and the node dips. On the other edge the line
+that is held high is pushed to 1.28 to 1.31 V by the rising neighbours, and
+the node rises with it. The node also sits about 33 mV higher while tap 11
+holds a zero than while it holds a one (tt), and the figure counts that
+level too.
 
-Tap skew at ff_hot
-------------------
+Three driver changes were measured with the impulse bench on the extracted
+array, in a branch of the design:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - tt
+     - ff_hot
+     - Stopband tt / ff_hot
+   * - Pull-up 4.5 and header 8 times the stage (were 3 and 5.5), on a
+       driver sized to its own line
+     - 123.1 mV
+     - 122.9 mV
+     - 46.3 / 45.2 dB
+   * - Every stage sized to its own line's extracted capacitance at twice
+       the drive per fF
+     - 104.6 mV
+     - 104.3 mV
+     - 45.6 / 44.5 dB
+   * - Both
+     - 118.6 mV
+     - 120.1 mV
+     - 44.7 / 44.0 dB
+
+The second is the best. A stronger pull-up makes the node's rise the
+larger excursion, so a higher crossing alone no longer helps, and three
+times the drive gave 101.6 mV but only 44.1 dB of stopband at tt. The second
+change is not in the design yet, because it doubles the drivers'
+power-down headers and latch feet and its power-down current at ff_hot was
+not measured. The budget needs the coupling between gate lines cut in the
+array layout.
+
+Tap skew on the extracted array
+-------------------------------
 
 Each driver's input loads its q line in proportion to the tap's units, so
-large taps switch later. At ff_hot the systematic spread is 5.2 ps rms over
-the 18 taps (3.3 ps weighted by units) against the plan's 5 ps (block run of
-the whole delay line with the drivers and stand-in taps, schematic). Stronger
-q buffers gave 3.2 ps rms but leaked 648 nA in power-down, over the 500 nA
-share of the delay line and drivers. Not fixed yet: a wider long-channel q
-buffer or a dummy load on the small taps' q lines are the candidates.
+large taps switch later. On the schematic array the skew bench gave 4.05 ps
+rms at tt, 4.29 ps at ss_cold and 5.23 ps at ff_hot, and 6.30 ps median and
+7.32 ps worst over ten mismatch seeds at tt, against the plan's 5 ps.
+With the drawn array it gives 47.6 ps at tt and 34.8 ps at ff_hot, because
+the tap lines range from 20 fF (sp3) to 203 fF (sn12) and the drivers were
+sized by units alone. Three driver changes were measured, in a branch of the
+design:
 
-The skew bench holds the drivers with their real array loads and gives 4.05
-ps rms at tt, 4.29 ps at ss_cold and 5.23 ps at ff_hot (schematic, revision
-0ec01e8). Under the kit's mismatch at tt, 10 fixed seeds give 6.30 ps median
-and 7.32 ps worst, and only one seed is within the 5 ps. Taking the random
-part as the root-sum-square remainder, it is about 4.8 ps median and 6.1 ps
-worst, so removing the systematic spread of the q-line loading alone would
-not bring the worst seed within the budget. The seeds and corners are
-listed in the tap-skew report ("Tap skew", sections "Systematic skew" and
-"Mismatch").
+* each output stage sized to its own line's extracted capacitance plus
+  1.3 fF a unit: 42.9 ps (tt) and 30.7 ps (ff_hot);
+* the same at twice the drive: 22.5 ps and 16.5 ps;
+* three times the drive, with dummy gates that give every q line the input
+  load of the largest driver: 21.1 ps and 14.7 ps.
 
-Power-down bench fails its operating point at ss, 1.08 V, -20 C
---------------------------------------------------------------
-
-With KLU, the pd bench's operating point fails at the locked ss_cold corner
-and at the crossing ss_cold_bcs: gmin and source stepping fail, the
-transient operating point stops with "timestep too small", and the run
-gives no figure. The power-down row is set at ff_hot alone, so the sign-off
-run never meets it. The same deck at ss_cold_bcs with the default sparse
-solver converges by gmin stepping and gives 0.0016 uA with every latch on a
-rail. With KLU and typical resistors the operating point still falls back to
-a transient one, which the bench rejects, so the solver and not the resistor
-corner is the trigger. KLU is set for every bench in the configuration's
-spice options, so the pd bench keeps it, and the item stays open.
+Without the dummy gates the large taps ran 30 to 44 ps late from their
+q-line load. What remains follows the bench's alternating data through the
+coupling between neighbouring lines, so no sizing of the drivers removes
+it. None of the three is in the design yet, for the power-down reason given
+under the common-source node. The stopband rows hold on the extracted array
+with this skew.
 
 Sign-off run over the CI's two hours
 ------------------------------------
