@@ -14,7 +14,7 @@ from ventap.stimulus import PERIOD_S, seeded_stream, write_bit_source
 STREAM_SEED = 1
 STREAM_PERIODS = 180
 STREAM_VDD = 1.2
-RECORD_FROM_PERIOD = 16
+RECORD_FROM_PERIOD = 40
 
 # slave nodes of a delay-line flip-flop and their level when it holds a 1; the
 # master is left to follow its input, which it does while the clock is low

@@ -25,7 +25,7 @@ iref 0 iref 10u
 xdut vdd 0 clk din pd sleep mute boost iref outp outn ventap_core
 
 * the sequencer's gate netlist on the same rail and clock, released after one
-* period with wake_cycles of 0, so it is ready and has gated its clock 13
+* period with wake_cycles of 0, so it is ready and has gated its clock 29
 * periods later, before the power record starts
 vpdseq pd_seq_src 0 pwl(0 {vdd} {period} {vdd} {period+edge} 0)
 rpdseq pd_seq_src pd_seq 100

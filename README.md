@@ -9,10 +9,10 @@ amplifier to settle after power-down. A small sequencer brings the IP out of pow
 
 ```
  clk ──┬──────────────────────┬───────────────────────────┐
- din ──► dline (24 static DFF) ─► q/qb[23:0] ─► driver[23:0] ─► sp/sn[23:0] ─► array (192 units) ─► outp/outn ─► load (2 x rppd 1.56k) ─► next stage (1 pF a side)
- pd ───┼──────────────────────────────────────────► pd  ▲ mute                                 ▲ vb
-       └─► seq (SystemVerilog) ── mute ─────────────────┘          iref ─► bias (Sooch mirror) ─┘
- wake_cycles[7:0] ─►   └── boost                                                 seq ──► ready
+ din ──► dline (24 static DFF) ─► q/qb[23:0] ─► driver[23:0] ─► sp/sn[23:0] ─► array (192 units, drawn) ─► outp/outn ─► load (2 x rppd 1.56k) ─► next stage (1 pF a side)
+ pd ───┼───────────────────────────────────────────────► sleep ▲ mute              pd ─┐  ▲ vb
+       └─► seq (SystemVerilog) ── sleep, mute ─────────────────┘       iref ─► bias (Sooch mirror, kick replica)
+ wake_cycles[7:0] ─►   └── boost ─────────────────────────────────────────────────────►┘          seq ──► ready
 ```
 
 `signoff` is a required tool. It judges every figure against the specification, and only a
@@ -21,31 +21,40 @@ and `signoff/pending` lists each open row with its reason.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), simulated with ngspice 45
-on the kit's PSP models. "Sign-off run" is `signoff run signoff/ventap.toml` on a clean clone
-(the clean-clone run of revision 3f437d9, whose circuits, benches and configuration this
-revision keeps; its folders are `build/signoff/ventap/spec/BENCH/CORNER`). That run took
-44 minutes on 8 cores, with the planted fault.
+"CI run" below is `bash .ci/run` on a clean clone of revision a0912c3, with an empty HOME and
+`../shared` beside it, on 8 cores (its folders are `build/signoff/ventap/spec/BENCH/CORNER`).
+Every bench that holds the array simulated the array's extraction (capacitance only), so
+the figures marked "extracted" come from the drawn array with schematic drivers, bias, delay
+line and loads. That run ended in SIGNOFF FAIL, for the two reasons under the table.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| Stopband, fs/8 to fs/2, whole circuit | 40 dB min | 46.08 dB | 47.11 dB | 45.16 dB | sign-off run, `impulse` |
-| Full-scale current a side | 285 to 315 uA | 302.87 uA | 299.83 uA | 303.43 uA | sign-off run, `impulse` |
-| Stopband from tap currents, worst of 30 seeds | 36 dB min | 39.81 dB | | | sign-off run, `taps` |
-| Wake-up, release to 0.5% of final | 1 us max | 0.696 us | 0.686 us | 0.689 us | sign-off run, `wake` |
-| Gate line within 0.5 mV of final, after release | | 0.703 us | 0.680 us | 0.715 us | sign-off run, `wake` |
-| Power-down current | 2 uA max | | | 1.486 uA | sign-off run, `pd` |
-| Active power, -6 dBFS stream | 1.5 mW max | 0.874 mW | | | sign-off run, `stream` |
-| Stream error against the designed filter, to fs/32 | -40 dB max | -51.74 dB | | | sign-off run, `stream` |
-| Common-source excursion on an edge | 50 mV (budget) | 65.0 mV | 57.1 mV | 69.7 mV | sign-off run, `impulse` |
-| Sequencer bench failures, unknowns | 0, 0 | 0, 0 | | | sign-off run, `seq` (Icarus, RTL) |
+| Stopband, fs/8 to fs/2, whole circuit | 40 dB min | 45.18 dB | 45.85 dB | 44.38 dB | CI run, `impulse`, extracted |
+| Full-scale current a side | 285 to 315 uA | 306.10 uA | 297.41 uA | 309.20 uA | CI run, `impulse`, extracted |
+| Stopband from tap currents, worst of 30 seeds | 36 dB min | 39.78 dB | | | CI run, `taps`, extracted |
+| Wake-up, release to 0.5% of final, wake_cycles 96 | 1 us max (0.5 us stretch) | 0.424 us | 0.412 us | 0.451 us | CI run, `wake`, extracted |
+| Ready after the output's last entry into the band | 0 ns min (own row) | 62.3 ns | 74.3 ns | 35.2 ns | CI run, `wake`, extracted |
+| Gate line within 0.5 mV of final, after release | | 0.432 us | 0.394 us | 0.476 us | CI run, `wake`, extracted |
+| Power-down current | 2 uA max | | | not measured | CI run, `pd` (see below) |
+| Common-source excursion on an edge | 50 mV (budget) | 136.0 mV | 139.3 mV | 122.3 mV | CI run, `impulse`, extracted |
+| Impulse tail, periods 26 and 27 | | 0.008 mV | 0.105 mV | 0.123 mV | CI run, `impulse`, extracted |
+| Array output capacitance, worse side | 850 fF (own row) | 755.4 fF | 726.5 fF | 767.1 fF | CI run, `array` of `signoff/ventap_array.toml`, extracted |
+| Sequencer bench failures, unknowns | 0, 0 | 0, 0 | | | CI run, `seq` (Icarus, RTL) |
 
-Unmute comes 0.518 us after release at the default wake_cycles of 128, before the gate line
-is within 0.5 mV of its final value, so ready rises about 0.17 to 0.2 us before the output is
-within 0.5%; the lowest safe wake_cycles is listed as open in `signoff/pending`.
-The SNDR and the model agreement wait for the real-number model, and the sequencer's routing
-and slack wait for its flow script; `signoff/pending` lists these and the budgets that are
-missed. The stopband row is met on the schematic array, because the array is not drawn yet.
+The CI run failed on two benches:
+
+* `pd` at ff_hot did not finish within its 40 minutes. Its operating point was found by
+  source stepping and gives 1.92 uA drawn by each copy, under the 2 uA limit, but the
+  transient that follows ran far slower than on the first landing (335 s for the whole
+  bench), so `pd_current` has no figure and the planted fault aimed at it is not caught.
+* `stream` stopped in its post script, because with settle_cycles of 24 the sequencer in the
+  bench became ready 115.8 ns after the start, after the power record began at 62.5 ns. The
+  record now starts at period 40. Its power, 1.179 mW, includes the sequencer's wake-up and
+  is not a sign-off figure.
+
+The active power and the stream error were 0.873 mW and -55.97 dB in a `signoff sim` run of
+the stream bench at tt on the schematic array, with the sequencer's gate netlist, before
+the array's layout key was set.
 
 ![Output spectrum of the stream run](doc/stream_spectrum_tt.png)
 
@@ -63,6 +72,30 @@ Multi-band Low Power Wireless Transmitter in 5 GHz and 60 GHz" (section 6.2.1). 
 run along the rows on Metal3 to trunks on the left, the sn lines on Metal4 to trunks on the
 right, and outp and outn are combs of Metal2 columns that rise and fall to equal buses.
 `signoff run signoff/ventap_array.toml` checks it alone. `make plot` remakes the picture.
+
+## Wake-up
+
+While pd is high every driver holds both switch gates low, so no unit conducts, and the bias
+keeps its gate line at the operating voltage from the reference, which costs the rail
+nothing. The units' source and cascode channels are then fully inverted, and when the drivers
+release they give that charge back to the gate line (the kick). The sequencer synchronizes
+the release in two clocks and then, on one clock edge, releases the drivers (`sleep` falls)
+and raises boost for wake_cycles clocks. While pd or boost is high the bias block holds its
+kick replica on the gate line, 16 short devices whose channels form as sleep falls and take
+back the kick's charge, and boost's end detaches it again. Two clocks later mute falls. A
+small capacitor driven by the inverted mute puts back the charge that the unmute edge takes
+from the line. ready rises 24 clocks (settle_cycles) after unmute, and the sequencer then
+gates its own clock.
+
+| Event | Clocks after the release of pd |
+|---|---|
+| drivers released, boost rises | 3 |
+| boost falls | wake_cycles + 3 (no boost for 0) |
+| unmute (mute falls) | wake_cycles + 5 |
+| ready rises | wake_cycles + 29 |
+
+Each count has one clock of uncertainty from the synchronizer. At 256 MHz and the default
+wake_cycles of 96, unmute comes 0.39 us and ready 0.49 us after release.
 
 The tap weights are integers, symmetric and non-negative, and sum to exactly 192:
 
@@ -132,13 +165,15 @@ the stream bench, where its clock is gated and it only leaks.
 | `cells/` | one SPICE subcircuit a block, and the top `ventap.spice` (`ventap_dac`, `ventap_core`, `ventap`) |
 | `rtl/` | the sequencer and its one-vector d_cosim wrapper |
 | `benches/` | ngspice decks, their post scripts, the stimulus generator and the sequencer's Icarus bench |
-| `ventap/` | coefficient design, modulator, stimulus writers, spectral and time-domain measures, array generator |
+| `ventap/` | coefficient design, modulator, stimulus writers, spectral and time-domain measures, array generator and placement, crossed-corner and tap-skew reports |
+| `layout/` | the array's klayout.db script and the script of its picture |
 | `flow/` | the sequencer's synthesis to the kit's standard cells |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `signoff/` | the IP's configuration with the locked limits, the array's own configuration, and the pending list |
 | `corners/` | the crossed-corner configuration |
 | `tests/` | unit tests, `cases/` and `faults/` |
 | `doc/` | design review, design failures, crossed corners and tap skew |
 
 `cells/ventap_array.spice` is generated by `python3 -m ventap.array_netlist` and is committed
-with its generator. The simulated array leaves out the ring of 60 dummy units, whose every
-terminal is on vss.
+with its generator. It holds the ring of 60 dummy units as drawn, every terminal on vss, so
+that LVS matches. Every bench simulates the array's extraction (capacitance only), which
+`signoff` makes from the GDS that `make layout` writes under `build/`.
