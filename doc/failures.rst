@@ -84,6 +84,25 @@ coupling does. The sequencer raises ready 24 clocks after unmute, so that
 the residue of that step and the replica's attach switch opening at the end
 of boost are inside the band before ready.
 
+Power-down bench stalls with the kick replica
+---------------------------------------------
+
+In the first CI run with the kick replica the pd bench at ff_hot did not
+finish within its 40 minutes. Its operating point, found by source
+stepping, gives 1.92 uA for each copy, but the 200 ns transient that
+follows advanced at about 40 s a nanosecond, where the first landing's whole
+bench took 335 s. Pilots of 10 ns at ff_hot (extracted array) finished in
+about 4.5 minutes without the replica and its attach switches (1.943 uA)
+and in about 13 minutes with them (1.946 uA, without the unmute inverter),
+so the replica is what slows the transient. Its cause in the solver is not
+found yet. The bench now reads a 10 ns static transient and averages its
+last 5 ns, which holds the same currents as the operating point.
+
+The stream bench of the same CI run stopped in its post script, because
+settle_cycles of 24 made its sequencer ready 115.8 ns after the start,
+after its power record began at 62.5 ns. The record now starts at period
+40.
+
 Layout builds in parallel collide
 ---------------------------------
 

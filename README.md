@@ -97,6 +97,32 @@ gates its own clock.
 Each count has one clock of uncertainty from the synchronizer. At 256 MHz and the default
 wake_cycles of 96, unmute comes 0.39 us and ready 0.49 us after release.
 
+The kick bench (`benches/kick.sp`) holds the drivers, bias, array and loads without the delay
+line, with two copies of the circuit, one with boost for 96 clocks and one with boost held
+low. It has no row, so CI does not run it. The figures below are from
+`signoff sim signoff/ventap.toml kick --corner CORNER` at revision a0912c3 (extracted array):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Line 20 ns after release, with boost (kick residue) | -3.9 mV | 0.4 mV | 7.7 mV |
+| Same, boost held low | 93.2 mV | 80.0 mV | 101.9 mV |
+| Line within 0.5 mV, with boost / without | 229 / 377 ns | 383 / 363 ns | 349 / 406 ns |
+| Step when boost ends | -0.30 mV | -0.25 mV | -0.36 mV |
+| Unmute step, 2 ns after the mute edge | -0.09 mV | 0.76 mV | -1.01 mV |
+| Line at a release 0.4 us after pd rose, against its settled value | 0.23 mV | 2.86 mV | -0.63 mV |
+| Line within 0.5 mV after that release | 225 ns | 340 ns | 342 ns |
+
+At ss_cold the residue is nearly zero, but the line settles only when boost ends, because the
+replica stays on the line until then and slows it. A shorter boost wakes faster. With
+wake_cycles of 64 and 48 the wake bench at ff_hot (`signoff sim` with the bench's
+`wake_cycles` parameter changed, extracted array) gives 0.283 us and 0.218 us, with ready
+78.2 ns and 80.8 ns after the output's last entry into the band. The lowest wake_cycles shown
+to be honest is therefore 48, at ff_hot, the corner with the largest kick residue. Lower
+values and the other corners at 48 were not run, so 48 is the minimum that the datasheet may
+give, and the default of 96, which CI runs at every corner, keeps 48 clocks of margin over
+it. The shortest power-down time shown is 0.4 us, after which a release starts from a line
+within 2.9 mV of its settled value and settles as a first release does.
+
 The tap weights are integers, symmetric and non-negative, and sum to exactly 192:
 
     0 0 0 1 2 4 7 10 14 17 20 21 21 20 17 14 10 7 4 2 1 0 0 0
@@ -152,11 +178,29 @@ The pilots include the operating point. The first whole sign-off run in CI did n
 within its two hours, because of the wake bench at ss_cold: with the default sparse solver,
 factoring the matrix took nearly all of its time there (see the design failures, "Sign-off
 run over the CI's two hours"). Every bench now runs with KLU. Because of the cost of a clock
-period the stream bench plays 180
-periods, not the 512 of the plan, with its fs/32 low-pass shortened to 65 taps to fit, and
-the impulse bench runs one copy of the circuit: an isolated 0 in an all-ones stream, read
-over 28 periods after it and zero-padded to 48. The sequencer is held in its ready state in
-the stream bench, where its clock is gated and it only leaks.
+period the stream bench plays 180 periods, not the 512 of the plan, with its fs/32 low-pass
+shortened to 65 taps to fit, and the impulse bench runs one copy of the circuit: an isolated
+0 in an all-ones stream, read over 28 periods after it and zero-padded to 48. The stream bench
+holds the sequencer's gate netlist on the same rail and clock, released with wake_cycles of 0,
+so its gated clock counts in the power from period 40 on.
+
+With the extracted array (1,260 devices and 6,187 capacitors where the schematic had 768
+active devices) and the kick replica, runs cost more than on the first landing:
+
+| Run (one core, load average 6 to 9 on 8 cores) | Time |
+|---|---|
+| Impulse bench, tt, extracted | about 10 min |
+| Wake bench, each corner, extracted, wake_cycles 96 (0.7 us after release) | about 25 min |
+| Kick bench, each corner, two copies, extracted | 15 to 20 min |
+| pd bench at ff_hot, 10 ns pilot with the replica / without it | about 13 / 4.5 min |
+| Stream bench, tt, schematic array with the sequencer's gate netlist | about 52 min (wall) |
+
+The CI run of revision a0912c3 spent 3,430 s in its spec check on 8 cores while two other
+simulations shared the machine, and about 40 more minutes in the planted fault, whose pd
+bench hit its limit. `.ci/run` prints the CPU time of all that it ran (`times`) at its end.
+The sum was not read for this revision, so whether a 2-core machine lands CI within its two
+hours is not shown. The aim of 200 minutes of simulation CPU is most likely missed, because
+the wake bench alone costs about 75 minutes at three corners.
 
 ## Repository
 
