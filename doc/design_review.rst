@@ -256,7 +256,10 @@ wake-up path and its mode changes.
    * - R25
      - The impulse response kept 0.64 to 0.86 mV in periods 23 to 27.
      - medium
-     - See the design notes on the impulse tail. ``tail_mv`` stays printed.
+     - The tail decays with the gate line's own time constant. On the
+       extracted array it is 0.008 to 0.123 mV over the corners. Whether it
+       follows the code is not measured (design failures, "Slow tail of the
+       impulse response").
      - ``impulse`` bench (``tail_mv``) at every corner
    * - R26
      - The stream bench left the sequencer out of active power.

@@ -103,6 +103,23 @@ settle_cycles of 24 made its sequencer ready 115.8 ns after the start,
 after its power record began at 62.5 ns. The record now starts at period
 40.
 
+Slow tail of the impulse response
+---------------------------------
+
+The first landing's impulse response held 0.64 to 0.86 mV in periods 23 to
+27 at tt (schematic, first cascode), decaying with about 80 ns. That decay
+is the gate line's own time constant (81 ns at tt in the kick bench), which
+points at the line: every switching unit's common-source node couples
+through its cascode onto the line, and the line returns with the stack. On
+the schematic of the shorter cascode the crossed corners gave 0.28 to
+1.53 mV (revision 0af48e1). On the extracted array the CI run of revision
+a0912c3 gives 0.008 mV (tt), 0.105 mV (ss_cold) and 0.123 mV (ff_hot),
+about 0.2% of the response's peak period. Whether the tail follows the code
+was not measured: no run with another background code was made. By the
+same reasoning it would, because the line's displacement follows the number
+of transitions and the output sees it in proportion to the code's
+imbalance. The impulse bench keeps printing ``tail_mv``.
+
 Layout builds in parallel collide
 ---------------------------------
 
