@@ -31,11 +31,12 @@ xcnb outn_b 0 cap_cmim w=25.8u l=25.8u
 
 .control
 save all
-* a short static transient: with the kick replica on the line every ns of it
-* costs about 40 s here, and the currents are those of the operating point
-tran 1n 10n
-meas tran idd_a avg i(va) from=5n to=10n
-meas tran idd_b avg i(vb) from=5n to=10n
+* a short static transient: with the kick replica in the circuit every ns of
+* it costs one to two minutes here, and the currents are those of the
+* operating point
+tran 0.1n 2n
+meas tran idd_a avg i(va) from=1n to=2n
+meas tran idd_b avg i(vb) from=1n to=2n
 let idd_ones_ua = 1e6*idd_a
 let idd_zeros_ua = 1e6*idd_b
 let idd_ua = (idd_ones_ua + idd_zeros_ua + abs(idd_ones_ua - idd_zeros_ua))/2

@@ -94,9 +94,11 @@ follows advanced at about 40 s a nanosecond, where the first landing's whole
 bench took 335 s. Pilots of 10 ns at ff_hot (extracted array) finished in
 about 4.5 minutes without the replica and its attach switches (1.943 uA)
 and in about 13 minutes with them (1.946 uA, without the unmute inverter),
-so the replica is what slows the transient. Its cause in the solver is not
-found yet. The bench now reads a 10 ns static transient and averages its
-last 5 ns, which holds the same currents as the operating point.
+so the replica is what slows the transient, and with the unmute inverter
+as well a 10 ns run had not finished after 22 minutes. Its cause in the
+solver is not found yet. The bench now reads a 2 ns static transient and
+averages its last nanosecond, which holds the same currents as the
+operating point.
 
 The stream bench of the same CI run stopped in its post script, because
 settle_cycles of 24 made its sequencer ready 115.8 ns after the start,

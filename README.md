@@ -192,7 +192,7 @@ active devices) and the kick replica, runs cost more than on the first landing:
 | Impulse bench, tt, extracted | about 10 min |
 | Wake bench, each corner, extracted, wake_cycles 96 (0.7 us after release) | about 25 min |
 | Kick bench, each corner, two copies, extracted | 15 to 20 min |
-| pd bench at ff_hot, 10 ns pilot with the replica / without it | about 13 / 4.5 min |
+| pd bench at ff_hot, 10 ns pilot with the replica but no unmute inverter / with neither | about 13 / 4.5 min |
 | Stream bench, tt, schematic array with the sequencer's gate netlist | about 52 min (wall) |
 
 The CI run of revision a0912c3 spent 3,430 s in its spec check on 8 cores while two other
