@@ -98,7 +98,9 @@ so the replica is what slows the transient, and with the unmute inverter
 as well a 10 ns run had not finished after 22 minutes. Its cause in the
 solver is not found yet. The bench now reads a 2 ns static transient and
 averages its last nanosecond, which holds the same currents as the
-operating point.
+operating point, but even that transient had not finished 9 minutes after
+its operating point, so the power-down row is open until the stall is
+understood.
 
 The stream bench of the same CI run stopped in its post script, because
 settle_cycles of 24 made its sequencer ready 115.8 ns after the start,

@@ -47,8 +47,9 @@ The CI run failed on two benches:
   source stepping and gives 1.92 uA drawn by each copy, under the 2 uA limit, but the
   transient that follows ran far slower than on the first landing (335 s for the whole
   bench), so `pd_current` has no figure and the planted fault aimed at it is not caught.
-  The bench now reads a 2 ns static transient (design failures, "Power-down bench stalls
-  with the kick replica").
+  The bench now reads a 2 ns static transient, but a run of it at ff_hot had not finished
+  its transient after 15 minutes either, so `pd_current` and the fault stand in
+  `signoff/pending` (design failures, "Power-down bench stalls with the kick replica").
 * `stream` stopped in its post script, because with settle_cycles of 24 the sequencer in the
   bench became ready 115.8 ns after the start, after the power record began at 62.5 ns. The
   record now starts at period 40. Its power, 1.179 mW, includes the sequencer's wake-up and
