@@ -28,8 +28,8 @@ xreplica sleep held sleep vss sg13_lv_nmos w={replica_w} l=0.35u m=16
 
 * unmute step: every unit's common-source node falls as its current leaves
 * the switch pair for one switch, and the cascodes and the falling switch-gate
-* lines pull the line down; the
-* rising edge of the inverted mute puts the same charge back
+* lines pull the line down; the rising edge of the inverted mute puts the
+* same charge back
 xnunmute unmute mute vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xpunmute unmute mute vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
 xcunmute unmute vb cap_cmim w={unmute_c} l={unmute_c}

@@ -31,21 +31,18 @@ module ventap_seq #(
         else    release_sync <= {release_sync[0], 1'b1};
     end
 
-    // drivers leave power-down on the clock that starts boost, so the
-    // bias block holds the kick replica on the line across their release
+    // boost for wake_cycles clocks, two clocks to unmute, then settle_cycles to ready
     always_ff @(posedge gated_clk or posedge pd) begin
         if (pd) begin
             started   <= 1'b0;
             remaining <= '0;
             settling  <= '0;
             boost     <= 1'b0;
-            sleep     <= 1'b1;
             mute      <= 1'b1;
             ready     <= 1'b0;
         end else if (!started) begin
             if (release_sync[1]) begin
                 started   <= 1'b1;
-                sleep     <= 1'b0;
                 remaining <= {1'b0, wake_cycles} + 9'd1;
                 boost     <= wake_cycles != 8'd0;
             end
@@ -64,6 +61,10 @@ module ventap_seq #(
             settling <= settling - 8'd1;
         end
     end
+
+    // drivers leave power-down on the clock that starts boost, so the
+    // bias block holds the kick replica on the line across their release
+    assign sleep = !started;
 
 endmodule
 
