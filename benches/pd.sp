@@ -4,7 +4,7 @@ power-down current of the whole circuit, clock stopped
 
 .include cells/ventap.spice
 .include build/ventap_seq_gates.spice
-.include build/stim/pd_ic.inc
+.include build/stim/pd_nodeset.inc
 
 vdd vdd 0 {vdd}
 va vdd vdd_a 0
@@ -31,14 +31,12 @@ xcnb outn_b 0 cap_cmim w=25.8u l=25.8u
 
 .control
 save all
-* a short static transient: with the kick replica in the circuit every ns of
-* it costs one to two minutes here, and the currents are those of the
-* operating point
-tran 0.1n 2n
-meas tran idd_a avg i(va) from=1n to=2n
-meas tran idd_b avg i(vb) from=1n to=2n
-let idd_ones_ua = 1e6*idd_a
-let idd_zeros_ua = 1e6*idd_b
+* the clock is stopped, so the operating point gives the rail current. A
+* static transient gave the same current to four digits but costs about 30 s
+* a nanosecond here, at 26 Newton iterations a time point
+op
+let idd_ones_ua = 1e6*i(va)
+let idd_zeros_ua = 1e6*i(vb)
 let idd_ua = (idd_ones_ua + idd_zeros_ua + abs(idd_ones_ua - idd_zeros_ua))/2
 echo "idd_ones_ua = $&idd_ones_ua"
 echo "idd_zeros_ua = $&idd_zeros_ua"

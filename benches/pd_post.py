@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from ventap.benchdata import fell_back_to_transient_op, latch_faults, read_table
+from ventap.benchdata import fell_back_to_transient_op, latch_faults, read_point
 
 folder = Path(os.environ["SIGNOFF_DIR"])
 log = folder / "run.log"
@@ -14,9 +14,9 @@ if fell_back_to_transient_op(log.read_text()):
     sys.exit("the operating point fell back to a transient one, so the state is not defined")
 
 header = (folder / "latches.txt").read_text().split("\n", 1)[0].split()
-names = [name for name in header if name.startswith("v(x")]
-_, columns = read_table(folder / "latches.txt", ["v(vdd)"] + names)
-faults = latch_faults({name: columns[name][-1] for name in names}, columns["v(vdd)"][-1])
+names = [name for name in header[1:] if name.startswith("v(x")]
+point = read_point(folder / "latches.txt", ["v(vdd)"] + names)
+faults = latch_faults({name: point[name] for name in names}, point["v(vdd)"])
 for name, level in faults:
     print(f"latch {name} sits at {level:.3f} V, away from both rails", file=sys.stderr)
 print(f"latches_off_rail = {len(faults)}")

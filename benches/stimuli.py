@@ -21,14 +21,15 @@ RECORD_FROM_PERIOD = 40
 FLOP_NODES = {"s": 1, "sb": 0}
 
 
-def flop_conditions(states, vdd_expression="vdd"):
-    """.ic lines that set each flip-flop of the named delay lines to a bit."""
+def flop_conditions(states, vdd_expression="vdd", card=".ic"):
+    """.ic lines (or .nodeset lines) that set each flip-flop of the named
+    delay lines to a bit."""
     lines = []
     for prefix, bits in states:
         for tap, bit in enumerate(bits):
             for node, level in FLOP_NODES.items():
                 value = vdd_expression if level == bit else "0"
-                lines.append(f".ic v({prefix}.xff{tap}.{node})={{{value}}}")
+                lines.append(f"{card} v({prefix}.xff{tap}.{node})={{{value}}}")
     return "\n".join(lines) + "\n"
 
 
@@ -47,8 +48,9 @@ def main(folder):
     # the wake bench also starts its gate line from 0 V
     (folder / "wake_ic.inc").write_text(
         flop_conditions([("xdut.xdline", ones)]) + ".ic v(xdut.xdac.vb)=0\n")
-    (folder / "pd_ic.inc").write_text(flop_conditions(
-        [("xa.xcore.xdline", ones), ("xb.xcore.xdline", zeros)]))
+    # the pd bench reads an operating point, so its states are only a guess
+    (folder / "pd_nodeset.inc").write_text(flop_conditions(
+        [("xa.xcore.xdline", ones), ("xb.xcore.xdline", zeros)], card=".nodeset"))
     (folder / "skew_ic.inc").write_text(flop_conditions(
         [("xdut.xdline", skew_start())]))
 

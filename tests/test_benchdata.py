@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from ventap.benchdata import (excursion, fell_back_to_transient_op, latch_faults,
-                              moving_average, periodic_difference, read_table, read_values,
+                              moving_average, periodic_difference, read_point, read_table,
+                              read_values,
                               settling_time, value_at)
 
 
@@ -32,6 +33,28 @@ def test_read_table_missing(tmp_path):
         read_table(tmp_path / "none.txt", ["a"])
     with pytest.raises(ValueError):
         read_table(write(tmp_path, "t.txt", "time a\n0 1\n1 2\n"), ["b"])
+
+
+def test_read_point_columns(tmp_path):
+    path = write(tmp_path, "p.txt", " vdd v(vdd) v(a) v(b)\n 1.32 1.32 0.25 1.3\n")
+    assert read_point(path, ["v(b)", "v(a)"]) == {"v(b)": 1.3, "v(a)": 0.25}
+    # the scale's name is not a column of its own
+    with pytest.raises(ValueError):
+        read_point(path, ["vdd"])
+
+
+@pytest.mark.parametrize("text", ["", "x v(a)\n", "x v(a)\n1 2\n3 4\n", "x v(a)\n1 y\n",
+                                  "x v(a)\n1 inf\n", "x v(a)\n1 2 3\n"])
+def test_read_point_rejects_garbled(tmp_path, text):
+    with pytest.raises(ValueError):
+        read_point(write(tmp_path, "p.txt", text), ["v(a)"])
+
+
+def test_read_point_missing(tmp_path):
+    with pytest.raises(ValueError):
+        read_point(tmp_path / "none.txt", ["v(a)"])
+    with pytest.raises(ValueError):
+        read_point(write(tmp_path, "p.txt", "x v(a)\n1 2\n"), ["v(b)"])
 
 
 def test_read_values(tmp_path):

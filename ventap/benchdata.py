@@ -53,6 +53,30 @@ def read_values(path, names):
     return values
 
 
+def read_point(path, columns):
+    """Values of a wrdata file written from an operating point: a header of
+    vector names, its first the plot's scale, and one row."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path} is missing")
+    lines = [line for line in path.read_text().split("\n") if line.strip()]
+    if len(lines) != 2:
+        raise ValueError(f"{path} does not hold a header and exactly one row")
+    header = lines[0].split()
+    missing = [name for name in columns if name not in header[1:]]
+    if missing:
+        raise ValueError(f"{path} lacks columns {missing}")
+    try:
+        row = [float(x) for x in lines[1].split()]
+    except ValueError as error:
+        raise ValueError(f"{path} holds a value that is not a number: {error}") from None
+    if len(row) != len(header):
+        raise ValueError(f"{path} has {len(row)} values under {len(header)} names")
+    if not np.all(np.isfinite(row)):
+        raise ValueError(f"{path} holds a value that is not finite")
+    return {name: row[header.index(name, 1)] for name in columns}
+
+
 def uniform(times, values, start, stop, step):
     """values resampled on a uniform grid from start to stop."""
     if start < times[0] or stop > times[-1] or not stop > start:
