@@ -74,9 +74,10 @@ Plan review
      - The power-down bench had no defined state: latches could sit at
        mid-rail or the operating point could fall back to a transient one.
      - high
-     - Flip-flops are set by initial conditions to all ones and all zeros,
-       the clock is stopped, the worst copy is printed, and the run fails on
-       a fallback or a latch node more than 10% of vdd from a rail.
+     - Flip-flops are set by nodesets to all ones and all zeros, the clock
+       is stopped, the operating point gives the current, the worst copy is
+       printed, and the run fails on a fallback or a latch node more than
+       10% of vdd from a rail.
      - ``pd`` bench
    * - R9
      - Muted units in power-down leak 1 to 2 uA through on switches.

@@ -95,12 +95,27 @@ bench took 335 s. Pilots of 10 ns at ff_hot (extracted array) finished in
 about 4.5 minutes without the replica and its attach switches (1.943 uA)
 and in about 13 minutes with them (1.946 uA, without the unmute inverter),
 so the replica is what slows the transient, and with the unmute inverter
-as well a 10 ns run had not finished after 22 minutes. Its cause in the
-solver is not found yet. The bench now reads a 2 ns static transient and
-averages its last nanosecond, which holds the same currents as the
-operating point, but even that transient had not finished 9 minutes after
-its operating point, so the power-down row is open until the stall is
-understood.
+as well a 10 ns run had not finished after 22 minutes.
+
+Two more pilots at ff_hot found where the time goes. With the flip-flop
+states given as nodesets instead of initial conditions, the operating point
+converges by gmin stepping in 73 s (1.9445 uA and 1.9434 uA for the two
+copies). A 10 ns transient from that point took 278 s for 117 time points,
+because every point needed about 26 Newton iterations, and its average was
+the same current to four digits. The transient is slow at every point, not
+stalled at one event, and it adds nothing to a current that is static with
+the clock stopped. The bench therefore reads the operating point, with the
+flip-flop states as nodesets and the rail check of every latch kept.
+
+With KLU that operating point failed in the planted fault (the tap-11
+driver left out of power-down): gmin stepping, source stepping and the
+transient fallback all gave up, so the fault was caught only because the row
+had no figure. The sparse solver converges there (35.88 uA) and on the
+intact circuit (1.9445 uA, the same as KLU), so the pd bench selects it. At
+ss_cold the sparse solver's operating point is a metastable one, with 92
+latch nodes at 0.539 V and 169.6 uA through them, which the rail check
+rejects. Nodesets on the master latches as well did not change that. The
+row is set at ff_hot alone, so this stays with the crossed corners.
 
 The stream bench of the same CI run stopped in its post script, because
 settle_cycles of 24 made its sequencer ready 115.8 ns after the start,
