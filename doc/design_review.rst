@@ -185,12 +185,13 @@ Nothing was simulated for them before the circuit was built.
      - A wake_cycles of 64 unmutes while the gate line is still several
        millivolts off, so packets go out with the wrong gain.
      - high
-     - open: the ``wake`` bench of the clean-clone sign-off run of
-       revision 3f437d9 puts the line within 0.5 mV of its final value 0.680 to 0.715 us after
-       release, so the lowest safe wake_cycles is about 180 at ff_hot,
-       above the default of 128, whose unmute comes at 0.518 us. The
-       datasheet minimum and a wake run at that setting are not built yet.
-     - ``wake`` bench at the default only
+     - closed: with the kick replica and ready 24 clocks after unmute, the
+       ``wake`` bench at wake_cycles of 64 puts ready 4.8 to 78.2 ns after
+       the output's last entry into the 0.5% band at the three corners, and
+       at 48 ready comes 42.4 ns early at ss_cold. The datasheet minimum is
+       64 and the default 96.
+     - ``wake`` bench at the default (CI) and at 32, 48 and 64 (Ventap,
+       Wake-up)
 
 Review of the first landing
 ---------------------------

@@ -116,15 +116,26 @@ low. It has no row, so CI does not run it. The figures below are from
 | Line within 0.5 mV after that release | 225 ns | 340 ns | 342 ns |
 
 At ss_cold the residue is nearly zero, but the line settles only when boost ends, because the
-replica stays on the line until then and slows it. A shorter boost wakes faster. With
-wake_cycles of 64 and 48 the wake bench at ff_hot (`signoff sim` with the bench's
-`wake_cycles` parameter changed, extracted array) gives 0.283 us and 0.218 us, with ready
-78.2 ns and 80.8 ns after the output's last entry into the band. The lowest wake_cycles shown
-to be honest is therefore 48, at ff_hot, the corner with the largest kick residue. Lower
-values and the other corners at 48 were not run, so 48 is the minimum that the datasheet may
-give, and the default of 96, which CI runs at every corner, keeps 48 clocks of margin over
-it. The shortest power-down time shown is 0.4 us, after which a release starts from a line
-within 2.9 mV of its settled value and settles as a first release does.
+replica stays on the line until then and slows it. A shorter boost wakes faster, but ready
+then comes sooner as well. The wake bench was run at lower wake_cycles at every corner
+(`signoff sim` on a copy of revision 4a8cb19 with the bench's `wake_cycles` parameter changed
+and its run shortened to 0.55 or 0.6 us after release, extracted array; the circuit is that
+of this revision):
+
+| wake_cycles | Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| 32 | wake-up / ready after the band | 0.258 us / -21.9 ns | 0.327 us / -90.9 ns | 0.207 us / 29.1 ns |
+| 48 | wake-up / ready after the band | 0.289 us / 9.9 ns | 0.341 us / -42.4 ns | 0.218 us / 80.8 ns |
+| 64 | wake-up / ready after the band | 0.328 us / 33.3 ns | 0.357 us / 4.8 ns | 0.283 us / 78.2 ns |
+| 96 (default) | wake-up / ready after the band | 0.424 us / 62.3 ns | 0.412 us / 74.3 ns | 0.451 us / 35.2 ns |
+
+The 96 row is the CI run above. At ss_cold the line itself sets the wake (it is within 0.5 mV
+only 0.32 to 0.35 us after release whatever the boost), so a short wake_cycles lets ready
+rise before the output has settled. The lowest wake_cycles shown honest at every corner is 64,
+set by ss_cold, and the datasheet gives it as the minimum. Values between 48 and 64 were not
+run. The default of 96 keeps 32 clocks over it, and ready at least 35 ns after the band at
+every corner. The shortest power-down time shown is 0.4 us, after which a release starts
+from a line within 2.9 mV of its settled value and settles as a first release does.
 
 The tap weights are integers, symmetric and non-negative, and sum to exactly 192:
 
