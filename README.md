@@ -76,6 +76,31 @@ run along the rows on Metal3 to trunks on the left, the sn lines on Metal4 to tr
 right, and outp and outn are combs of Metal2 columns that rise and fall to equal buses.
 `signoff run signoff/ventap_array.toml` checks it alone. `make plot` remakes the picture.
 
+## Datasheet
+
+| Pin | Direction | Function |
+|---|---|---|
+| `vdd`, `vss` | supply | 1.08 to 1.32 V, one rail for the whole IP |
+| `clk` | in | 256 MHz sample clock, CMOS levels |
+| `din` | in | delta-sigma bit, sampled on the rising edge of `clk` |
+| `pd` | in | power-down, high; asynchronous assertion, release synchronized in the IP |
+| `wake_cycles[7:0]` | in | boost length in clocks, static while `pd` is released |
+| `iref` | in | 10 uA reference current into the pin |
+| `outp`, `outn` | out | differential output across the internal 1.56 kohm rppd loads to `vdd`, for a next stage of about 1 pF a side |
+| `ready` | out | high once the output has settled after a release of `pd` |
+
+| Condition | Value |
+|---|---|
+| Supply and temperature | 1.08 to 1.32 V, -20 to 85 C |
+| wake_cycles | 96 by default, 64 at least |
+| Time in power-down before a release | 0.4 us at least |
+| Output full scale | 300 uA a side, about 480 mV differential with all ones at tt |
+
+Power-down draws at most 2 uA, with the clock stopped and the reference left on. Data before
+`ready` rises leaves the output muted or still settling, so a packet starts once `ready` is
+high. `pd` may rise at any time, boost included. The figures over
+the corners are in the Results table above.
+
 ## Wake-up
 
 While pd is high every driver holds both switch gates low, so no unit conducts, and the bias
