@@ -83,6 +83,7 @@ build/crossed/%.out:
 # tap skew: ten fixed seeds of mismatch at tt, and the three locked corners
 # without mismatch
 SKEW_SEEDS := 10
+SKEW_JOBS ?= 3
 
 skew-mismatch: all
 	rm -rf build/skew
@@ -100,7 +101,7 @@ build/skew/corners.out:
 
 build/skew/mismatch.out:
 	/usr/bin/time -f "%U %S %e" -o build/skew/mismatch.time signoff sim corners/crossed.toml skew \
-		--corner tt --samples $(SKEW_SEEDS) -j 2 --out build/skew/mismatch > $@.tmp 2>&1
+		--corner tt --samples $(SKEW_SEEDS) -j $(SKEW_JOBS) --out build/skew/mismatch > $@.tmp 2>&1
 	mv $@.tmp $@
 
 clean:
