@@ -18,11 +18,12 @@ rdin din_src din 100
 
 * sequencer held in its ready state
 rpd 0 pd 100
+rsleep 0 sleep 100
 rmute 0 mute 100
 rboost 0 boost 100
 iref 0 iref 10u
 
-xdut vdd 0 clk din pd mute boost iref outp outn ventap_core
+xdut vdd 0 clk din pd sleep mute boost iref outp outn ventap_core
 
 xcp outp 0 cap_cmim w=25.8u l=25.8u
 xcn outn 0 cap_cmim w=25.8u l=25.8u
