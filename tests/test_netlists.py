@@ -26,3 +26,46 @@ def test_array_units_per_tap():
     array = (ROOT / "cells" / "ventap_array.spice").read_text()
     counts = [len(re.findall(rf"^xtap{tap}_unit\d+ ", array, re.MULTILINE)) for tap in range(24)]
     assert counts == [int(w) for w in design_weights()]
+
+
+def joined_lines(text):
+    return re.sub(r"\n\+", " ", text).splitlines()
+
+
+def subcircuit_ports(text):
+    ports = {}
+    for line in joined_lines(text):
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            ports[words[1]] = len([word for word in words[2:] if "=" not in word])
+    return ports
+
+
+def instance_mismatches(deck, ports):
+    found = []
+    for line in joined_lines(deck):
+        words = line.split("$")[0].split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        nodes = [word for word in words[1:] if "=" not in word]
+        name = nodes[-1] if nodes else None
+        if name in ports and len(nodes) - 1 != ports[name]:
+            found.append((words[0], name, len(nodes) - 1, ports[name]))
+    return found
+
+
+def test_instance_check_catches_a_missing_port():
+    ports = subcircuit_ports(".subckt core vdd vss a b\n+ c\n.ends\n")
+    assert ports == {"core": 5}
+    assert instance_mismatches("x1 vdd 0 a b c core\n", ports) == []
+    assert instance_mismatches("x1 vdd 0 a\n+ c core\n", ports) == [("x1", "core", 4, 5)]
+    assert instance_mismatches("x1 vdd 0 a b c d core\n", ports) == [("x1", "core", 6, 5)]
+
+
+def test_bench_instances_match_the_top_cells():
+    ports = subcircuit_ports((ROOT / "cells" / "ventap.spice").read_text())
+    assert {"ventap", "ventap_core", "ventap_dac"} <= set(ports)
+    decks = sorted((ROOT / "benches").glob("*.sp"))
+    assert decks
+    for deck in decks:
+        assert instance_mismatches(deck.read_text(), ports) == [], deck.name
