@@ -2,8 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from ventap.crossed import (BENCHES, collect, crossings, read_printed, read_revision, read_time,
-                            render, spec_limits, verdict)
+from ventap.crossed import (BENCHES, array_netlist, collect, crossings, read_printed, read_revision,
+                            read_time, render, spec_limits, verdict)
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -11,7 +11,8 @@ PRINTED = {
     "impulse": ("impulse {corner}: rload_ohm=1560.1, fullscale_ua={fullscale}, cs_step_mv=81.076, "
                 "stopband_db={stopband}, tail_mv=0.5952\n"
                 "row stopband, met on the schematic: 46.025 dB (at least 40) at {corner}\n"),
-    "kick": "kick {corner}: line_asleep=0.47149, kick_mv=95.02, asleep_offset_mv=-0.0341\n",
+    "kick": ("kick {corner}: line_asleep=0.47149, kick_mv=95.02, kick_residue_mv=-3.9, "
+             "kick_mv_noboost=120.4, asleep_offset_mv=-0.0341\n"),
     "pd": "pd {corner}: idd_ones_ua=0.61, idd_zeros_ua=0.72, idd_ua=0.72, latches_off_rail=0\n",
     "skew": "skew {corner}: skew_rms_ps=4.196, skew_rising_rms_ps=4.2, skew_falling_rms_ps=4.19\n",
 }
@@ -194,3 +195,30 @@ def test_missing_run_fails(tmp_path):
     (tmp_path / "pd" / "sf.time").unlink()
     with pytest.raises(ValueError, match="missing"):
         collect(tmp_path, ["sf"])
+
+
+EXTRACTED = ("* ventap_array, extracted by Magic\n.subckt ventap_array vss vb outp outn\n"
+             ".ends ventap_array\n.subckt ventap_load vdd vss outp outn\n.ends\n")
+SCHEMATIC = ".subckt ventap_array vss vb outp outn\n.ends\n.subckt ventap_load vdd vss outp outn\n.ends\n"
+
+
+def test_array_netlist_known_texts():
+    assert array_netlist(EXTRACTED) == "extracted array"
+    assert array_netlist(SCHEMATIC) == "schematic array"
+    assert array_netlist(".subckt ventap_load vdd vss outp outn\n.ends\n") is None
+    assert array_netlist(None) is None
+
+
+def test_table_names_the_array_netlist_of_each_run(tmp_path):
+    write_runs(tmp_path, ["sf", "ff_hot_wcs"])
+    for corner, cells in (("sf", EXTRACTED), ("ff_hot_wcs", SCHEMATIC)):
+        folder = tmp_path / "skew" / corner / "spec" / "skew" / corner
+        folder.mkdir(parents=True)
+        (folder / "cells.spice").write_text(cells)
+    results = collect(tmp_path, ["sf", "ff_hot_wcs"])
+    assert results["skew", "sf"][1] == "schematic, extracted array"
+    assert results["skew", "ff_hot_wcs"][1] == "schematic, schematic array"
+    assert results["kick", "sf"][1] == "schematic"
+    text, misses = render(crossings(CONFIG, LOCKED), results, spec_limits(LOCKED), "make crossed", "abc1234")
+    assert "     - 101 s, schematic, extracted array" in text
+    assert "     - 120.4 mV, printed" in text

@@ -21,6 +21,8 @@ FIGURES = [
     ("impulse", "cs_step_mv", "mV", {"max": 50}),
     ("impulse", "tail_mv", "mV", {}),
     ("kick", "kick_mv", "mV", {"max": 100}),
+    ("kick", "kick_residue_mv", "mV", {}),
+    ("kick", "kick_mv_noboost", "mV", {}),
     ("pd", "idd_ua", "uA", {"max": 0.8}),
     ("pd", "latches_off_rail", "", {"max": 0}),
     ("skew", "skew_rms_ps", "ps", {"max": 5}),
@@ -31,6 +33,7 @@ FIGURES = [
 FIGURE_LINE = re.compile(r"^(\S+) (\S+): (.*)$")
 PAIR = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)=(\S+)$")
 NETLIST = re.compile(r"^Not a sign-off\. (\w+) of ")
+ARRAY_SUBCIRCUIT = re.compile(r"^\.subckt ventap_array\b", re.MULTILINE | re.IGNORECASE)
 
 
 def read_printed(text, bench, corner, failed=False):
@@ -56,6 +59,16 @@ def read_printed(text, bench, corner, failed=False):
         if netlist_match:
             netlist = netlist_match.group(1).lower()
     return figures, netlist, message
+
+
+def array_netlist(cells_text):
+    """Whether the netlist that a run simulated holds the array as extracted
+    or as its schematic; None when it holds no array or was not written."""
+    if cells_text is None or not ARRAY_SUBCIRCUIT.search(cells_text):
+        return None
+    if re.search(r"^\* ventap_array, extracted\b", cells_text, re.MULTILINE):
+        return "extracted array"
+    return "schematic array"
 
 
 def finite_number(text, what):
@@ -183,6 +196,10 @@ def collect(runs, corners):
             figures, netlist, message = read_printed(out.read_text(), bench, corner, failed)
             if failed and message is None:
                 message = "the run failed and printed no reason"
+            cells = runs / bench / corner / "spec" / bench / corner / "cells.spice"
+            array = array_netlist(cells.read_text() if cells.is_file() else None)
+            if netlist and array:
+                netlist = f"{netlist}, {array}"
             results[bench, corner] = (figures, netlist, seconds, message)
     return results
 
@@ -208,7 +225,10 @@ def render(corners, results, limits, command, revision):
     lines += ["", "A limit is that of the specification's row for the figure, a budget is the",
               "architecture's. The power-down row is set at ff_hot alone, and every crossing",
               "is held to its limit here all the same. A figure that a run did not print",
-              "counts as a miss.", "",
+              "counts as a miss. The kick bench's kick_mv is the gate line's excursion at",
+              "the drivers' release with boost, kick_residue_mv the line 20 ns after the",
+              "release, and kick_mv_noboost the excursion of its second copy, whose boost",
+              "is held low.", "",
               ".. list-table:: Figures", "   :header-rows: 1", "",
               "   * - Figure", "     - Limit", "     - Budget"]
     lines += [f"     - {name}" for name in names]
@@ -226,7 +246,8 @@ def render(corners, results, limits, command, revision):
             lines.append(f"     - {shown}, {judged}")
 
     lines += ["", "Each run is ``signoff sim corners/crossed.toml BENCH --corner CROSSING``,",
-              "one bench at one crossing on one core.", "",
+              "one bench at one crossing on one core. The netlist column gives what signoff",
+              "printed for the blocks and, for the array, what the run's own netlist holds.", "",
               ".. list-table:: Runs, CPU seconds and netlist", "   :header-rows: 1", "",
               "   * - Bench"]
     lines += [f"     - {name}" for name in names]
