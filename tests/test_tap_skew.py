@@ -1,7 +1,8 @@
 import pytest
 
-from ventap.tap_skew import (FIGURES, analysis_seconds, check_range, printed_range, read_post,
-                             read_runs, render, sample_name, worst_and_median)
+from ventap.tap_skew import (FIGURES, analysis_seconds, check_range, one_array, printed_range,
+                             read_post, read_runs, render, run_arrays, sample_name,
+                             worst_and_median)
 
 POST = ("skew_rms_ps = 7.320\nskew_rising_rms_ps = 8.950\nskew_falling_rms_ps = 8.610\n"
         "skew_peak_ps = 15.913\n")
@@ -90,3 +91,30 @@ def test_printed_range_and_check():
     check_range({sample_name(1): read_post(POST), sample_name(2): low}, SUMMARY)
     with pytest.raises(ValueError):
         check_range({sample_name(1): read_post(POST)}, SUMMARY)
+
+
+def test_run_arrays_and_their_agreement(tmp_path):
+    extracted = "* ventap_array, extracted by Magic\n.subckt ventap_array vss vb outp outn\n.ends\n"
+    schematic = ".subckt ventap_array vss vb outp outn\n.ends\n"
+    for name, cells in (("tt", extracted), ("ff_hot", extracted), ("ss_cold", schematic)):
+        folder = tmp_path / "spec" / "skew" / name
+        folder.mkdir(parents=True)
+        (folder / "cells.spice").write_text(cells)
+    arrays = run_arrays(tmp_path, ["tt", "ff_hot"])
+    assert one_array(arrays) == "extracted array"
+    with pytest.raises(ValueError, match="different"):
+        one_array(run_arrays(tmp_path, ["tt", "ss_cold"]))
+    with pytest.raises(ValueError, match="missing"):
+        run_arrays(tmp_path, ["tt", "sf"])
+    (tmp_path / "spec" / "skew" / "ss_cold" / "cells.spice").write_text(".subckt other a\n.ends\n")
+    with pytest.raises(ValueError, match="no array"):
+        run_arrays(tmp_path, ["ss_cold"])
+
+
+def test_render_names_the_array():
+    corners = read_runs(line("tt", 4.05) + line("ss_cold", 3.9) + line("ff_hot", 4.4),
+                        ["tt", "ss_cold", "ff_hot"])
+    samples = read_runs(line(sample_name(1), 4.2), [sample_name(1)])
+    seconds = {name: 180.0 for name in list(corners) + list(samples)}
+    text = render(corners, samples, seconds, "abc1234", "make skew-mismatch", "extracted array")
+    assert "with the extracted array, at revision abc1234." in text
