@@ -129,8 +129,8 @@ def render(corners, samples, seconds, revision, command, array="schematic array"
 
     lines += ["", "Mismatch", "--------", "",
               f"The kit's mismatch models are drawn with the fixed seeds 1 to {len(samples)} at tt.",
-              "Mismatch makes the rising and falling delays of a tap differ, so each",
-              "direction alone spreads more than their mean.", "",
+              "Mismatch moves a tap's rising and falling delays apart, so the two",
+              "directions spread by different amounts in each seed.", "",
               ".. list-table::", "   :header-rows: 1", "",
               "   * - Figure", "     - Worst", "     - Median", "     - Budget", "     - Worst against budget"]
     for figure in FIGURES:
