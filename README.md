@@ -148,7 +148,9 @@ On a machine with the kit under `PDK_ROOT`, ngspice 45, Yosys, Icarus Verilog, V
 the array netlist and its layout, the sequencer's gate netlist and d_cosim library, and the bench
 stimuli under `build/`. The layout scripts run under KLayout's Python, which `PYTHON_EXE` must name.
 
-Two longer runs are made by hand, outside CI, three ngspice runs at a time:
+Two longer runs are made by hand, outside CI. `make crossed` runs three ngspice runs at a
+time, and `make skew-mismatch` runs the corners one after another beside three seeds
+(`SKEW_JOBS` sets how many):
 
     make crossed          # shortest benches at the crossed corners, writes doc/crossed_corners.rst
     make skew-mismatch    # skew bench at 10 mismatch seeds (tt) and the three corners, writes doc/tap_skew.rst
