@@ -114,8 +114,11 @@ had no figure. The sparse solver converges there (35.88 uA) and on the
 intact circuit (1.9445 uA, the same as KLU), so the pd bench selects it. At
 ss_cold the sparse solver's operating point is a metastable one, with 92
 latch nodes at 0.539 V and 169.6 uA through them, which the rail check
-rejects. Nodesets on the master latches as well did not change that. The
-row is set at ff_hot alone, so this stays with the crossed corners.
+rejects. Nodesets on the master latches as well did not change that. At
+the crossings the sparse solver gives 1.617 uA at ff_hot_1v08, 0.058 uA at
+sf and 0.037 uA at tt, the same metastable point at ss_cold_bcs, and no
+answer within 15 minutes at fs and ss_cold_1v32. KLU failed at all of those.
+The row is set at ff_hot alone, so this stays with the crossed corners.
 
 The stream bench of the same CI run stopped in its post script, because
 settle_cycles of 24 made its sequencer ready 115.8 ns after the start,
