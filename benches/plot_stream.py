@@ -19,5 +19,5 @@ start = 30 * PERIOD_S
 stop = start + PERIOD_S * int((times[-1] - start) / PERIOD_S)
 _, out = uniform(times, columns["out"], start, stop, PERIOD_S / OVERSAMPLING)
 plot_spectrum(sys.argv[2], out[:-1], fs=OVERSAMPLING * FS_HZ,
-              title="whole circuit at tt, schematic, differential output")
+              title="whole circuit at tt, extracted array, differential output")
 print(f"wrote {sys.argv[2]}")

@@ -273,8 +273,9 @@ wake-up path and its mode changes.
    * - R27
      - CI was over its aim before the extracted array and the model joined.
      - medium
-     - The wake bench runs 0.7 us past release instead of 1 us, because the
-       wake now ends near 0.45 us, and the skew bench, which has no row, runs
-       outside CI. The CPU time of the whole sign-off run is printed by CI and
-       given in the README.
-     - CI time of each landing
+     - open: the wake bench runs 0.7 us past release instead of 1 us,
+       because the wake now ends near 0.45 us, the skew bench, which has no
+       row, runs outside CI, and the pd bench reads an operating point. The
+       clean-clone CI run of revision 5e9e964 still took 77.6 minutes on 8
+       cores and 222.4 minutes of CPU, against aims of 45 and 200.
+     - CPU time printed by ``.ci/run`` at every landing

@@ -336,3 +336,19 @@ points and factored in under a second, 30 s in all with its operating point.
 At tt, KLU cut a 12-period impulse pilot from 103 s to 94 s with the same
 iterations. Every bench now runs with KLU; no bench uses ``.noise``, which
 KLU breaks.
+
+CI over its time aims
+---------------------
+
+With the extracted array the clean-clone CI run took 77.6 minutes on 8
+cores and 222.4 minutes of CPU, against aims of 45 and 200 minutes. The
+stream bench alone ran 62.6 minutes, and the wake bench 27.6 to 32.4 minutes
+a corner. Three changes were measured. The pd bench's static transient,
+which hit its 40-minute limit, became an operating point of about 4 minutes.
+A default wake_cycles of 64 would shorten every wake run, but at ss_cold it
+leaves ready only 4.8 ns after the band, so the default stays 96. The taps
+bench with a 100 ns step limit, or with states of 0.3 or 0.25 us, moved its
+figure by at most 0.01 dB (one seed at tt) but saved no time that showed on a loaded
+machine, so it was left as it is. The stream bench's lead-in of 40 periods,
+in which its sequencer becomes ready, is the next saving.
+

@@ -21,11 +21,14 @@ and `signoff/pending` lists each open row with its reason.
 
 ## Results
 
-"CI run" below is `bash .ci/run` on a clean clone of revision a0912c3, with an empty HOME and
+"CI run" below is `bash .ci/run` on a clean clone of revision 5e9e964, with an empty HOME and
 `../shared` beside it, on 8 cores (its folders are `build/signoff/ventap/spec/BENCH/CORNER`).
 Every bench that holds the array simulated the array's extraction (capacitance only), so
 the figures marked "extracted" come from the drawn array with schematic drivers, bias, delay
-line and loads. That run ended in SIGNOFF FAIL, for the two reasons under the table.
+line and loads. The run ended in SIGNOFF OPEN with exit 0: every row was met but those of the
+model and the sequencer's flow, which are not built, and the planted power-down fault was
+caught. `signoff/ventap_array.toml` ended in SIGNOFF PASS. Later revisions change documents
+and the open list only.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
@@ -35,33 +38,21 @@ line and loads. That run ended in SIGNOFF FAIL, for the two reasons under the ta
 | Wake-up, release to 0.5% of final, wake_cycles 96 | 1 us max (0.5 us stretch) | 0.424 us | 0.412 us | 0.451 us | CI run, `wake`, extracted |
 | Ready after the output's last entry into the band | 0 ns min (own row) | 62.3 ns | 74.3 ns | 35.2 ns | CI run, `wake`, extracted |
 | Gate line within 0.5 mV of final, after release | | 0.432 us | 0.394 us | 0.476 us | CI run, `wake`, extracted |
-| Power-down current | 2 uA max | | | not measured | CI run, `pd` (see below) |
+| Power-down current, worse of all ones and all zeros | 2 uA max | | | 1.945 uA | CI run, `pd`, extracted |
+| Active power, -6 dBFS stream | 1.5 mW max | 1.143 mW | | | CI run, `stream`, extracted |
+| Stream error against the designed filter, to fs/32 | -40 dB max | -49.03 dB | | | CI run, `stream`, extracted |
 | Common-source excursion on an edge | 50 mV (budget) | 136.0 mV | 139.3 mV | 122.3 mV | CI run, `impulse`, extracted |
 | Impulse tail, periods 26 and 27 | | 0.008 mV | 0.105 mV | 0.123 mV | CI run, `impulse`, extracted |
 | Array output capacitance, worse side | 850 fF (own row) | 755.4 fF | 726.5 fF | 767.1 fF | CI run, `array` of `signoff/ventap_array.toml`, extracted |
 | Sequencer bench failures, unknowns | 0, 0 | 0, 0 | | | CI run, `seq` (Icarus, RTL) |
 
-The CI run failed on two benches:
-
-* `pd` at ff_hot did not finish within its 40 minutes. Its operating point was found by
-  source stepping and gives 1.92 uA drawn by each copy, under the 2 uA limit, but the
-  transient that follows ran far slower than on the first landing (335 s for the whole
-  bench), so `pd_current` has no figure and the planted fault aimed at it is not caught.
-  The bench now reads a 2 ns static transient, but a run of it at ff_hot had not finished
-  its transient after 15 minutes either, so `pd_current` and the fault stand in
-  `signoff/pending` (design failures, "Power-down bench stalls with the kick replica").
-* `stream` stopped in its post script, because with settle_cycles of 24 the sequencer in the
-  bench became ready 115.8 ns after the start, after the power record began at 62.5 ns. The
-  record now starts at period 40. Its power, 1.179 mW, includes the sequencer's wake-up and
-  is not a sign-off figure.
-
-The active power and the stream error were 0.873 mW and -55.97 dB in a `signoff sim` run of
-the stream bench at tt on the schematic array, with the sequencer's gate netlist, before
-the array's layout key was set.
+The planted fault, the tap-11 driver's power-down input tied to vss, raises the power-down
+current to 35.88 uA (CI run, `faults`). The extracted array's data
+lines cost power: on the schematic array the stream bench gave 0.873 mW and -55.97 dB.
 
 ![Output spectrum of the stream run](doc/stream_spectrum_tt.png)
 
-The plot is the differential output of the sign-off run's stream bench at tt (schematic), over
+The plot is the differential output of the CI run's stream bench at tt (extracted), over
 the 150 periods after the delay line fills. A record that short resolves only 1.7 MHz, so
 the 250 kHz tone is not separated, but the shaped noise from 32 MHz up sits more than 40 dB
 below the band. `make demo` remakes it.
@@ -226,22 +217,28 @@ holds the sequencer's gate netlist on the same rail and clock, released with wak
 so its gated clock counts in the power from period 40 on.
 
 With the extracted array (1,260 devices and 6,187 capacitors where the schematic had 768
-active devices) and the kick replica, runs cost more than on the first landing:
+active devices) and the kick replica, runs cost more than on the first landing. The times
+below are those of the CI run of revision 5e9e964, each from the start of a run's deck to
+the end of its log, with 4 to 8 ngspice runs sharing the 8 cores:
 
-| Run (one core, load average 6 to 9 on 8 cores) | Time |
-|---|---|
-| Impulse bench, tt, extracted | about 10 min |
-| Wake bench, each corner, extracted, wake_cycles 96 (0.7 us after release) | about 25 min |
-| Kick bench, each corner, two copies, extracted | 15 to 20 min |
-| pd bench at ff_hot, 10 ns pilot with the replica but no unmute inverter / with neither | about 13 / 4.5 min |
-| Stream bench, tt, schematic array with the sequencer's gate netlist | about 52 min (wall) |
+| Run | Runs | Each | Sum |
+|---|---|---|---|
+| `impulse`, three corners | 3 | 6.1 to 6.6 min | 19 min |
+| `taps`, tt, 30 seeds | 30 | 82 to 116 s | 49 min |
+| `wake`, three corners, 1.5 us lead-in in power-down and 0.7 us after release | 3 | 27.6 to 32.4 min | 90 min |
+| `stream`, tt, 180 periods with the sequencer's gate netlist | 1 | 62.6 min | 63 min |
+| `pd`, ff_hot, operating point of two copies | 1 | 4.4 min | 4 min |
+| planted fault, `pd` at ff_hot | 1 | about 4 min | 4 min |
 
-The CI run of revision a0912c3 spent 3,430 s in its spec check on 8 cores while two other
-simulations shared the machine, and about 40 more minutes in the planted fault, whose pd
-bench hit its limit. `.ci/run` prints the CPU time of all that it ran (`times`) at its end.
-The sum was not read for this revision, so whether a 2-core machine lands CI within its two
-hours is not shown. The aim of 200 minutes of simulation CPU is most likely missed, because
-the wake bench alone costs about 75 minutes at three corners.
+`.ci/run` printed 222.4 minutes of user CPU time for all that it ran (`times`), and took 77.6
+minutes on 8 cores, of which the spec check of `signoff/ventap.toml` took 71.6 minutes, set by
+the stream bench. Both miss the aims of 200 minutes of CPU and 45 minutes of wall time, so a
+2-core machine would need at least 111 minutes of simulation, close to CI's two hours. The
+lead-in of the wake bench costs 3.8 minutes of each run (a run stopped at release, tt). A
+10 ns pilot of the old static transient of the pd bench took 278 s, so reading the operating
+point saved most of its 40 minutes. The next savings are the stream bench's 40 periods before
+the power record, in which its sequencer reaches ready, and the taps bench, whose 25 states
+could be operating points once every seed converges without gmin stepping.
 
 ## Repository
 
