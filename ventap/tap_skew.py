@@ -154,26 +154,27 @@ def render(corners, samples, seconds, revision, command, array="schematic array"
     return "\n".join(lines) + "\n"
 
 
-def run_logs(folder, names):
-    seconds = {}
+def run_files(folder, names, file_name, reader):
+    """reader applied to file_name of each skew run, by run name."""
+    values = {}
     for name in names:
-        log = folder / "spec" / "skew" / name / "run.log"
-        if not log.is_file():
-            raise ValueError(f"{log} is missing")
-        seconds[name] = analysis_seconds(log.read_text())
-    return seconds
+        path = folder / "spec" / "skew" / name / file_name
+        if not path.is_file():
+            raise ValueError(f"{path} is missing")
+        values[name] = reader(path.read_text())
+    return values
+
+
+def run_logs(folder, names):
+    return run_files(folder, names, "run.log", analysis_seconds)
 
 
 def run_arrays(folder, names):
     """The array's netlist that each run simulated, by name."""
-    arrays = {}
-    for name in names:
-        cells = folder / "spec" / "skew" / name / "cells.spice"
-        if not cells.is_file():
-            raise ValueError(f"{cells} is missing")
-        arrays[name] = array_netlist(cells.read_text())
-        if arrays[name] is None:
-            raise ValueError(f"{cells} holds no array")
+    arrays = run_files(folder, names, "cells.spice", array_netlist)
+    for name, array in arrays.items():
+        if array is None:
+            raise ValueError(f"{folder / 'spec' / 'skew' / name / 'cells.spice'} holds no array")
     return arrays
 
 
