@@ -50,6 +50,16 @@ The planted fault, the tap-11 driver's power-down input tied to vss, raises the 
 current to 35.88 uA (CI run, `faults`). The extracted array's data
 lines cost power: on the schematic array the stream bench gave 0.873 mW and -55.97 dB.
 
+At the six crossed corners (`make crossed` at revision 7414d61, extracted array, outside CI)
+the stopband stays at 43.8 to 46.6 dB and the full-scale current at 297.8 to 308.4 uA. The
+common-source step (111.9 to 152.1 mV) and the tap skew exceed their budgets there as at the
+locked corners, and at ff_hot_wcs the steering switches' common node sits 22 mV under the
+low output level. The pd bench's operating point is found at only some crossings. The
+table is in "Crossed corners". The tap skew at the switch gates is 47.6 ps rms at tt without
+mismatch and 43.4 to 48.9 ps (median 46.8 ps) over ten mismatch seeds (`make
+skew-mismatch` at revision 1dce4fd, extracted array), against a budget of 5 ps, so the
+layout's coupling between gate lines sets it and mismatch adds nothing ("Tap skew").
+
 ![Output spectrum of the stream run](doc/stream_spectrum_tt.png)
 
 The plot is the differential output of the CI run's stream bench at tt (extracted), over
