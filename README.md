@@ -57,8 +57,8 @@ locked corners, and at ff_hot_wcs the steering switches' common node sits 22 mV 
 low output level. The pd bench's operating point is found at only some crossings. The
 table is in "Crossed corners". The tap skew at the switch gates is 47.6 ps rms at tt without
 mismatch and 43.4 to 48.9 ps (median 46.8 ps) over ten mismatch seeds (`make
-skew-mismatch` at revision 1dce4fd, extracted array), against a budget of 5 ps, so the
-layout's coupling between gate lines sets it and mismatch adds nothing ("Tap skew").
+skew-mismatch` at revision 1dce4fd, extracted array), against a budget of 5 ps. On the schematic array it was 4.05 to 5.23 ps, so the drawn
+array's line capacitances set it, and mismatch adds nothing ("Tap skew").
 
 ![Output spectrum of the stream run](doc/stream_spectrum_tt.png)
 
