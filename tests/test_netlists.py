@@ -16,6 +16,13 @@ def test_driver_units_follow_the_weights():
     assert units == {tap: int(w) for tap, w in enumerate(weights) if w}
 
 
+def test_leak_bench_drivers_follow_the_top_cell():
+    pattern = r"^xdrv(\d+) .* ventap_driver units=(\d+)$"
+    top = (ROOT / "cells" / "ventap.spice").read_text()
+    bench = (ROOT / "benches" / "leak.sp").read_text()
+    assert re.findall(pattern, bench, re.MULTILINE) == re.findall(pattern, top, re.MULTILINE)
+
+
 def test_committed_array_equals_its_generator():
     generated = subprocess.run([sys.executable, "-m", "ventap.array_netlist"], cwd=ROOT,
                                capture_output=True, text=True, check=True).stdout
