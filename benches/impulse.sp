@@ -30,8 +30,8 @@ xdut vdd 0 clk din pd sleep mute boost iref outp outn ventap_core
 xcp outp 0 cap_cmim w=25.8u l=25.8u
 xcn outn 0 cap_cmim w=25.8u l=25.8u
 
-* replica load carrying full-scale current, for the load resistance
-xrload vdd 0 rl_p rl_n ventap_load
+* replica load carrying full-scale current, for the load resistance with its header
+xrload vdd 0 0 rl_p rl_n ventap_load
 itest rl_p 0 300u
 
 .control

@@ -53,12 +53,12 @@ rhigh vdd high 100
 rlow 0 low 100
 
 xa vdd_a 0 high low high high high low iref_a outp_a outn_a leak_core
-xloada load_a 0 loadp_a loadn_a ventap_load
+xloada load_a 0 high loadp_a loadn_a ventap_load
 vpa loadp_a outp_a 0
 vna loadn_a outn_a 0
 
 xb vdd_b 0 high low low low low low iref_b outp_b outn_b leak_core
-xloadb load_b 0 loadp_b loadn_b ventap_load
+xloadb load_b 0 low loadp_b loadn_b ventap_load
 vpb loadp_b outp_b 0
 vnb loadn_b outn_b 0
 

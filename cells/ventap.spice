@@ -33,7 +33,7 @@ xarray vss vb
 + outp outn ventap_array
 
 xbias vdd vss iref pd boost sleep mute vb ventap_bias
-xload vdd vss outp outn ventap_load
+xload vdd vss pd outp outn ventap_load
 .ends
 
 .subckt ventap_core vdd vss clk din pd sleep_seq mute_seq boost_seq iref outp outn

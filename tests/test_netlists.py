@@ -70,8 +70,9 @@ def test_instance_check_catches_a_missing_port():
 
 
 def test_bench_instances_match_the_top_cells():
-    ports = subcircuit_ports((ROOT / "cells" / "ventap.spice").read_text())
-    assert {"ventap", "ventap_core", "ventap_dac"} <= set(ports)
+    cells = [ROOT / "cells" / "ventap.spice", ROOT / "cells" / "ventap_load.spice"]
+    ports = subcircuit_ports("".join(cell.read_text() for cell in cells))
+    assert {"ventap", "ventap_core", "ventap_dac", "ventap_load"} <= set(ports)
     decks = sorted((ROOT / "benches").glob("*.sp"))
     assert decks
     for deck in decks:
