@@ -49,15 +49,18 @@ iref_a 0 iref_a 10u
 iref_b 0 iref_b 10u
 
 * copy a asleep as the sequencer leaves it: pd, sleep and mute high, boost low
-rhigh vdd high 100
+rpd vdd pd_a 100
+rsleep vdd sleep_a 100
+rmute vdd mute_a 100
+rq vdd q 100
 rlow 0 low 100
 
-xa vdd_a 0 high low high high high low iref_a outp_a outn_a leak_core
-xloada load_a 0 high loadp_a loadn_a ventap_load
+xa vdd_a 0 q low mute_a sleep_a pd_a low iref_a outp_a outn_a leak_core
+xloada load_a 0 pd_a loadp_a loadn_a ventap_load
 vpa loadp_a outp_a 0
 vna loadn_a outn_a 0
 
-xb vdd_b 0 high low low low low low iref_b outp_b outn_b leak_core
+xb vdd_b 0 q low low low low low iref_b outp_b outn_b leak_core
 xloadb load_b 0 low loadp_b loadn_b ventap_load
 vpb loadp_b outp_b 0
 vnb loadn_b outn_b 0
