@@ -153,10 +153,88 @@ runs start only after it.
 Power-down leakage of the array exceeds its budget
 --------------------------------------------------
 
-The 384 off switches leak 0.33 uA at ff_hot against a budget of 0.15 uA
-(block run, schematic). Longer switches leak more in this kit, because the
-threshold falls with length, and a narrower switch (0.2 um, 0.16 uA) would
-still miss. The 2 uA limit of the whole IP is judged by the ``pd`` bench.
+In power-down the gate line stays at its operating voltage, so every
+unit's source and cascode conduct and hold the common-source node at
+vss. Each of the 384 off switches then has the whole rail across it
+through its load, and together they leaked 0.33 uA at ff_hot against a
+budget of 0.15 uA. The 2 uA limit of the whole IP is judged by the ``pd``
+bench.
+
+The figures below are schematic block runs of the leak bench
+(``signoff sim corners/leak.toml leak --corner CORNER --schematic``),
+which holds the drivers, bias, array and loads without the delay line. It
+reads the array's leakage as the current that the two loads carry in
+power-down, and the full-scale current with every tap at one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switches and load
+     - Array leakage, ff_hot
+     - Array leakage, tt
+     - Full scale, tt / ss_cold / ff_hot
+   * - 0.5 um by 0.13 um, loads to vdd (before)
+     - 0.330 uA
+     - 4.2 nA
+     - 306.10 / 297.41 / 309.20 uA
+   * - 0.2 um by 0.13 um
+     - 0.163 uA
+     - 1.4 nA
+     - 304.66 / 294.46 / 308.55 uA
+   * - 0.5 um by 0.18 um
+     - 0.790 uA
+     - 9.1 nA
+     - 307.38 / 299.68 / 309.76 uA
+   * - 0.5 um by 0.25 um
+     - 1.540 uA
+     - 18.9 nA
+     - 308.03 / 301.19 / 309.96 uA
+   * - 0.5 um by 0.13 um, shared header off in power-down (kept)
+     - 0.063 uA
+     - 0.9 nA
+     - 306.05 / 297.35 / 309.15 uA
+
+The narrower switch still misses the budget. It needs 42 mV more
+gate-source voltage at the unit current at tt (49 mV at ss_cold), which
+lowers the common-source node by as much and takes 1% of full scale at
+ss_cold. Its on-resistance with the gate at vdd doubles (1.49 to
+3.15 kohm at tt), and the impedance that it presents to the common-source
+node at the unit current rises from 30.5 to 38.4 kohm. Its smaller gate
+capacitance lowers the common-source step, which fell from 84 to 50 mV at
+tt in a transient of the same block with tap 11 toggling alone.
+
+Longer switches leak more, which confirms the reverse short-channel
+behaviour of the lv nmos. The threshold is highest at the minimum length
+and falls with length, so the switches at 0.5 um and 1 um leaked 2.73 and
+2.62 uA. They would also load every gate line with 1.4 to 1.9 times the
+switch gate capacitance.
+
+The fix is a pmos header (120 um by 0.25 um in 24 fingers) between vdd
+and both loads, gated by ``pd``. In power-down both outputs fall to
+39 mV at ff_hot, so the switches lose their drain voltage, and the
+header's own leakage sets the current (63.2 nA with the whole rail across
+it at ff_hot, 1.0 nA at tt). The block's rail current in power-down fell
+from 0.502 to 0.234 uA at ff_hot, and the ``pd`` bench of the whole IP
+(extracted array) gives 1.677 uA at ff_hot against 1.945 uA before. Awake, the header always carries the
+300 uA sum of the two sides, so it moves only the common mode, by 10.0 mV
+at tt, 11.0 mV at ss_cold and 9.1 mV at ff_hot. Full scale changes by
+0.02% or less at every corner and the common-source node by under
+3 mV. The gate
+is ``pd`` rather than ``sleep``, because the kick replica is matched to
+the edge of ``sleep`` and the header's gate adds up to 0.37 pF, and
+because ``pd`` turns the loads on three clocks before the drivers release.
+The outputs recover from near vss through about 1.5 kohm into 1 pF and
+the array's 750 fF, a time constant of 2.7 ns, so they settle to 0.5%
+about 15 ns after ``pd`` falls. In a transient of the same block at tt the
+outputs then settled after the drivers' release as they did without the
+header, within 5 mV 106 ns after ``pd`` fell against 105 ns, with the
+same kick on the gate line.
+
+Because the header cuts the supply of every unit in power-down, a driver
+that leaves power-down no longer draws current there. With the planted
+fault that wires the tap-11 driver's power-down input to vss, the ``pd``
+bench gives 1.697 uA at ff_hot, under its 2 uA limit, so that fault is no
+longer caught and needs a replacement.
 
 Series noise filter removed from the bias
 -----------------------------------------

@@ -87,7 +87,7 @@ right, and outp and outn are combs of Metal2 columns that rise and fall to equal
 | `pd` | in | power-down, high; asynchronous assertion, release synchronized in the IP |
 | `wake_cycles[7:0]` | in | boost length in clocks, static while `pd` is released |
 | `iref` | in | 10 uA reference current into the pin |
-| `outp`, `outn` | out | differential output across the internal 1.56 kohm rppd loads to `vdd`, for a next stage of about 1 pF a side |
+| `outp`, `outn` | out | differential output across the internal 1.56 kohm rppd loads to `vdd`, for a next stage of about 1 pF a side; both fall toward `vss` while `pd` is high |
 | `ready` | out | high once the output has settled after a release of `pd` |
 
 | Condition | Value |
@@ -106,8 +106,11 @@ the corners are in the Results table above.
 
 While pd is high every driver holds both switch gates low, so no unit conducts, and the bias
 keeps its gate line at the operating voltage from the reference, which costs the rail
-nothing. The units' source and cascode channels are then fully inverted, and when the drivers
-release they give that charge back to the gate line (the kick). The sequencer synchronizes
+nothing. pd also turns off the pmos header that feeds both loads, so the outputs fall toward
+vss and the off switches keep almost no drain voltage. The header turns on as pd falls, and
+the outputs are back at the rail within about 15 ns, long before unmute. The units' source
+and cascode channels are then fully inverted, and when the drivers release they give that
+charge back to the gate line (the kick). The sequencer synchronizes
 the release in two clocks and then, on one clock edge, releases the drivers (`sleep` falls)
 and raises boost for wake_cycles clocks. While pd or boost is high the bias block holds its
 kick replica on the gate line, 16 short devices whose channels form as sleep falls and take
