@@ -205,7 +205,7 @@ tt in a transient of the same block with tap 11 toggling alone.
 
 Longer switches leak more, which confirms the reverse short-channel
 behaviour of the lv nmos. The threshold is highest at the minimum length
-and falls with length, so the switches at 0.5 um and 1 um leaked 2.73 and
+and falls with length, so switches 0.5 um and 1 um long leaked 2.73 and
 2.62 uA. They would also load every gate line with 1.4 to 1.9 times the
 switch gate capacitance.
 
