@@ -16,6 +16,13 @@ def test_driver_units_follow_the_weights():
     assert units == {tap: int(w) for tap, w in enumerate(weights) if w}
 
 
+def test_leak_bench_drivers_follow_the_top_cell():
+    pattern = r"^xdrv(\d+) .* ventap_driver units=(\d+)$"
+    top = (ROOT / "cells" / "ventap.spice").read_text()
+    bench = (ROOT / "benches" / "leak.sp").read_text()
+    assert re.findall(pattern, bench, re.MULTILINE) == re.findall(pattern, top, re.MULTILINE)
+
+
 def test_committed_array_equals_its_generator():
     generated = subprocess.run([sys.executable, "-m", "ventap.array_netlist"], cwd=ROOT,
                                capture_output=True, text=True, check=True).stdout
@@ -63,8 +70,9 @@ def test_instance_check_catches_a_missing_port():
 
 
 def test_bench_instances_match_the_top_cells():
-    ports = subcircuit_ports((ROOT / "cells" / "ventap.spice").read_text())
-    assert {"ventap", "ventap_core", "ventap_dac"} <= set(ports)
+    cells = [ROOT / "cells" / "ventap.spice", ROOT / "cells" / "ventap_load.spice"]
+    ports = subcircuit_ports("".join(cell.read_text() for cell in cells))
+    assert {"ventap", "ventap_core", "ventap_dac", "ventap_load"} <= set(ports)
     decks = sorted((ROOT / "benches").glob("*.sp"))
     assert decks
     for deck in decks:
