@@ -69,6 +69,6 @@ vnb loadn_b outn_b 0
 op
 set wr_singlescale
 set wr_vecnames
-wrdata leak.txt v(vdd) i(va) i(vla) i(vpa) i(vna) v(outp_a) v(outn_a) v(xa.xarray.xtap11_unit0.common) i(vb) i(vlb) i(vpb) i(vnb) v(outp_b) v(outn_b) v(xb.xarray.xtap11_unit0.common)
+wrdata leak.txt v(vdd) i(va) i(vla) i(vpa) i(vna) v(outp_a) v(outn_a) i(vb) i(vlb) i(vpb) i(vnb) v(outp_b) v(outn_b)
 .endc
 .end

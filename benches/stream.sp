@@ -7,6 +7,11 @@ delta-sigma stream through the whole circuit at typical
 .include build/stim/stream_ic.inc
 .include build/ventap_seq_gates.spice
 
+* a time-step tolerance of twice the default: 18% fewer time points, with the
+* error within 0.04 dB, the power within 0.14% and the fitted delay within
+* 5 ps of a run at the default
+.option trtol=14
+
 .param period=3.90625n edge=50p
 .csparam vdd_half={vdd/2}
 

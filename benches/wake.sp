@@ -56,10 +56,11 @@ xcn outn 0 cap_cmim w=25.8u l=25.8u
 
 .control
 save v(outp) v(outn) v(xdut.xdac.vb) v(pd) v(mute) v(ready)
-* XSPICE lowers the time-step tolerance trtol from 7 to 1 for any A device;
-* the bridges and d_cosim are event-driven and need no tighter step, so the
-* analog part keeps the same step control as every other bench
-set xtrtol=7
+* XSPICE lowers the time-step tolerance trtol from 7 to 1 for any A device,
+* which the event-driven bridges and d_cosim do not need. At 14, as in the
+* stream bench, the run takes 15% fewer time points than at 7 and gives the
+* same wake figures to 0.2 ns (tt and ss_cold)
+set xtrtol=14
 * the step limit of 1 ns serves the unclocked lead-in; while the clock runs
 * the step is set by the error control, well below it
 tran 20p $&stop 0 1n

@@ -82,8 +82,11 @@ Plan review
    * - R9
      - Muted units in power-down leak 1 to 2 uA through on switches.
      - high
-     - In power-down the drivers pull both switch gates low.
-     - ``pd`` bench at ff_hot
+     - In power-down the drivers pull both switch gates low, and a pmos
+       header that feeds both loads turns off, so the off switches keep
+       almost no drain voltage.
+     - ``pd`` bench at ff_hot; ``leak`` bench at ff_hot (row
+       ``array_leakage``, with a planted fault that leaves the header on)
    * - R10
      - wake_cycles edges were undefined (255 past 1 us, 0 wrapping to 256).
      - medium

@@ -161,7 +161,7 @@ budget of 0.15 uA. The 2 uA limit of the whole IP is judged by the ``pd``
 bench.
 
 The figures below are schematic block runs of the leak bench
-(``signoff sim corners/leak.toml leak --corner CORNER --schematic``),
+(``signoff sim signoff/ventap.toml leak --corner CORNER --schematic``),
 which holds the drivers, bias, array and loads without the delay line. It
 reads the array's leakage as the current that the two loads carry in
 power-down, and the full-scale current with every tap at one.
@@ -234,7 +234,11 @@ Because the header cuts the supply of every unit in power-down, a driver
 that leaves power-down no longer draws current there. With the planted
 fault that wires the tap-11 driver's power-down input to vss, the ``pd``
 bench gives 1.697 uA at ff_hot, under its 2 uA limit, so that fault is no
-longer caught and needs a replacement.
+longer caught. It stays in the sign-off configuration as a listed miss.
+The header is guarded instead by a row of the project's own, the leak
+bench's array leakage at ff_hot against the 0.15 uA budget (0.0627 uA on the
+extracted array, ``signoff sim`` of the merged header), and by a planted
+fault that wires the header's gate to vss.
 
 Series noise filter removed from the bias
 -----------------------------------------

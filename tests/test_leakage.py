@@ -12,11 +12,9 @@ def point(**changes):
         "i(vna)": 0.13e-6,
         "v(outp_a)": 1.25,
         "v(outn_a)": 1.3,
-        "v(xa.xarray.xtap11_unit0.common)": 0.002,
         "i(vpb)": 309e-6,
         "v(outp_b)": 0.86,
         "v(outn_b)": 1.31,
-        "v(xb.xarray.xtap11_unit0.common)": 0.8,
     }
     values.update(changes)
     return values
@@ -29,11 +27,9 @@ def test_known_point():
     assert figures["load_rail_pd_ua"] == pytest.approx(0.33)
     assert figures["outp_pd_v"] == pytest.approx(1.25)
     assert figures["outn_pd_v"] == pytest.approx(1.3)
-    assert figures["common_pd_mv"] == pytest.approx(2)
     assert figures["full_scale_ua"] == pytest.approx(309)
     assert figures["full_scale_mv"] == pytest.approx(450)
     assert figures["idle_drop_mv"] == pytest.approx(10)
-    assert figures["common_v"] == pytest.approx(0.8)
 
 
 def test_outputs_in_both_orders():

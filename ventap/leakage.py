@@ -8,11 +8,9 @@ COLUMNS = {
     "outn_current_asleep": "i(vna)",
     "outp_asleep": "v(outp_a)",
     "outn_asleep": "v(outn_a)",
-    "common_asleep": "v(xa.xarray.xtap11_unit0.common)",
     "outp_current": "i(vpb)",
     "outp": "v(outp_b)",
     "outn": "v(outn_b)",
-    "common": "v(xb.xarray.xtap11_unit0.common)",
 }
 
 
@@ -31,9 +29,7 @@ def leak_figures(point):
         "load_rail_pd_ua": 1e6 * value["load_rail_asleep"],
         "outp_pd_v": value["outp_asleep"],
         "outn_pd_v": value["outn_asleep"],
-        "common_pd_mv": 1e3 * value["common_asleep"],
         "full_scale_ua": 1e6 * value["outp_current"],
         "full_scale_mv": 1e3 * (value["outn"] - value["outp"]),
         "idle_drop_mv": 1e3 * (value["vdd"] - value["outn"]),
-        "common_v": value["common"],
     }
