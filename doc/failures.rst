@@ -431,6 +431,55 @@ A default wake_cycles of 64 would shorten every wake run, but at ss_cold it
 leaves ready only 4.8 ns after the band, so the default stays 96. The taps
 bench with a 100 ns step limit, or with states of 0.3 or 0.25 us, moved its
 figure by at most 0.01 dB (one seed at tt) but saved no time that showed on a loaded
-machine, so it was left as it is. The stream bench's lead-in of 40 periods,
-in which its sequencer becomes ready, is the next saving.
+machine, so it was left as it is.
+
+The stream bench sets the wall time, and it starts late. signoff dispatches
+the runs in the order of the locked rows, so the three impulse runs and the
+30 taps seeds take the cores first and the stream run began 8.5 minutes
+into the spec check. Its 40 periods before the power record are not a
+saving, because the error fit uses all 180 periods and only the power
+record waits for ready. Pilots of 16 periods at tt (``rusage``) found the
+cost per Newton iteration: 51.6 ms with the sequencer's gate netlist and
+32.5 ms without it, at about 100 time points a period either way, so the
+idle gate netlist costs more than half again as much as the rest of the
+circuit. The plan keeps that netlist in the bench so that its leakage and
+clock gate count in the power.
+
+Whole stream runs of the CI run's deck then measured the time-step control
+against the default (gear, trtol 7, -49.03 dB, 1.1428 mW, fitted delay
+-1.094 ns, 14,114 time points):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Integration
+     - Time points
+     - Error
+     - Power
+     - Fitted delay
+   * - gear, trtol 14
+     - 11,596
+     - -49.07 dB
+     - 1.1444 mW
+     - -1.099 ns
+   * - trapezoidal, trtol 7
+     - 11,160
+     - -48.84 dB
+     - 1.1473 mW
+     - -1.166 ns
+   * - trapezoidal, trtol 14
+     - 9,527
+     - -48.03 dB
+     - 1.1492 mW
+     - -1.685 ns
+
+The trapezoidal runs move the error by up to 1 dB and the fitted delay by
+up to 0.6 ns, so gear stays. The stream bench now sets trtol to 14, and
+the wake bench sets ``xtrtol`` to 14: at tt and ss_cold its wake figures
+stayed within 0.2 ns (0.4241 and 0.4119 us, ready margins 62.31 and
+74.45 ns) with 15% fewer time points, and a step limit of 4 ns instead of
+1 ns took 6 to 7% fewer iterations again with the same figures (0.4241 us
+at tt, 0.4512 us at ff_hot, ready margins 62.30 and 35.19 ns). The taps bench at trtol 14 took 10%
+fewer time points but only 3% less time (two seeds at tt), so it keeps the
+default.
 
