@@ -4,14 +4,10 @@ import os
 import sys
 from pathlib import Path
 
-from ventap.benchdata import fell_back_to_transient_op, latch_faults, read_point
+from ventap.benchdata import latch_faults, read_point, require_true_op
 
 folder = Path(os.environ["SIGNOFF_DIR"])
-log = folder / "run.log"
-if not log.is_file():
-    sys.exit(f"{log} is missing")
-if fell_back_to_transient_op(log.read_text()):
-    sys.exit("the operating point fell back to a transient one, so the state is not defined")
+require_true_op(folder)
 
 header = (folder / "latches.txt").read_text().split("\n", 1)[0].split()
 names = [name for name in header[1:] if name.startswith("v(x")]

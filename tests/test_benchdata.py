@@ -3,7 +3,7 @@ import pytest
 
 from ventap.benchdata import (excursion, fell_back_to_transient_op, latch_faults,
                               moving_average, periodic_difference, read_point, read_table,
-                              read_values,
+                              read_values, require_true_op,
                               settling_time, value_at)
 
 
@@ -145,3 +145,14 @@ def test_excursion_needs_the_window_inside_the_waveform():
         excursion(times, times, 5, 12, 0.0)
     with pytest.raises(ValueError):
         excursion(times, times, 3.01, 3.02, 0.0)
+
+
+def test_true_op_required(tmp_path):
+    with pytest.raises(SystemExit, match="missing"):
+        require_true_op(tmp_path)
+    (tmp_path / "run.log").write_text("Note: Starting true gmin stepping\nNote: Transient op started\n")
+    with pytest.raises(SystemExit, match="transient"):
+        require_true_op(tmp_path)
+    (tmp_path / "run.log").write_text("Note: Dynamic gmin stepping completed\n")
+    require_true_op(tmp_path)
+

@@ -139,6 +139,16 @@ def fell_back_to_transient_op(log_text):
     return "transient op" in text or "source stepping failed" in text
 
 
+def require_true_op(folder):
+    """Stop a post script unless the run's log shows an operating point that
+    ngspice found without falling back to a transient one."""
+    log = Path(folder) / "run.log"
+    if not log.is_file():
+        raise SystemExit(f"{log} is missing")
+    if fell_back_to_transient_op(log.read_text()):
+        raise SystemExit("the operating point fell back to a transient one, so the state is not defined")
+
+
 def periodic_difference(times, values, start, period, count, step):
     """values from start over count periods, less the period just before
     start repeated, on a uniform grid of `step`. For a circuit in a periodic
