@@ -483,3 +483,8 @@ at tt, 0.4512 us at ff_hot, ready margins 62.30 and 35.19 ns). The taps bench at
 fewer time points but only 3% less time (two seeds at tt), so it keeps the
 default.
 
+The clean-clone CI run of revision 869ba02, with these settings and the
+load header, took 72.8 minutes and 213.1 minutes of CPU. The stream run took
+53.0 minutes and the wake runs 23.1 to 25.7 minutes each, so both aims are
+still missed, and the stream bench's gate netlist is the largest cost left.
+

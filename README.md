@@ -21,34 +21,41 @@ and `signoff/pending` lists each open row with its reason.
 
 ## Results
 
-"CI run" below is `bash .ci/run` on a clean clone of revision 5e9e964, with an empty HOME and
+"CI run" below is `bash .ci/run` on a clean clone of revision 869ba02, with an empty HOME and
 `../shared` beside it, on 8 cores (its folders are `build/signoff/ventap/spec/BENCH/CORNER`).
 Every bench that holds the array simulated the array's extraction (capacitance only), so
 the figures marked "extracted" come from the drawn array with schematic drivers, bias, delay
 line and loads. The run ended in SIGNOFF OPEN with exit 0: every row was met but those of the
-model and the sequencer's flow, which are not built, and the planted power-down fault was
-caught. `signoff/ventap_array.toml` ended in SIGNOFF PASS. Later revisions change documents
-and the open list only.
+model and the sequencer's flow, which are not built, and of the two planted faults one was
+caught and one is listed as open (below). `signoff/ventap_array.toml` ended in SIGNOFF PASS.
+The one later change to code, revision a829bf7, moves the operating-point check of the pd and
+leak post scripts into one function; both scripts read that run's folders again with the same
+figures, and pytest passes. The rest are documents and the open list.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| Stopband, fs/8 to fs/2, whole circuit | 40 dB min | 45.18 dB | 45.85 dB | 44.38 dB | CI run, `impulse`, extracted |
-| Full-scale current a side | 285 to 315 uA | 306.10 uA | 297.41 uA | 309.20 uA | CI run, `impulse`, extracted |
+| Stopband, fs/8 to fs/2, whole circuit | 40 dB min | 45.21 dB | 45.85 dB | 44.43 dB | CI run, `impulse`, extracted |
+| Full-scale current a side | 285 to 315 uA | 306.05 uA | 297.35 uA | 309.15 uA | CI run, `impulse`, extracted |
 | Stopband from tap currents, worst of 30 seeds | 36 dB min | 39.78 dB | | | CI run, `taps`, extracted |
-| Wake-up, release to 0.5% of final, wake_cycles 96 | 1 us max (0.5 us stretch) | 0.424 us | 0.412 us | 0.451 us | CI run, `wake`, extracted |
-| Ready after the output's last entry into the band | 0 ns min (own row) | 62.3 ns | 74.3 ns | 35.2 ns | CI run, `wake`, extracted |
-| Gate line within 0.5 mV of final, after release | | 0.432 us | 0.394 us | 0.476 us | CI run, `wake`, extracted |
-| Power-down current, worse of all ones and all zeros | 2 uA max | | | 1.945 uA | CI run, `pd`, extracted |
-| Active power, -6 dBFS stream | 1.5 mW max | 1.143 mW | | | CI run, `stream`, extracted |
-| Stream error against the designed filter, to fs/32 | -40 dB max | -49.03 dB | | | CI run, `stream`, extracted |
-| Common-source excursion on an edge | 50 mV (budget) | 136.0 mV | 139.3 mV | 122.3 mV | CI run, `impulse`, extracted |
-| Impulse tail, periods 26 and 27 | | 0.008 mV | 0.105 mV | 0.123 mV | CI run, `impulse`, extracted |
+| Wake-up, release to 0.5% of final, wake_cycles 96 | 1 us max (0.5 us stretch) | 0.419 us | 0.412 us | 0.444 us | CI run, `wake`, extracted |
+| Ready after the output's last entry into the band | 0 ns min (own row) | 67.7 ns | 74.5 ns | 42.3 ns | CI run, `wake`, extracted |
+| Gate line within 0.5 mV of final, after release | | 0.426 us | 0.394 us | 0.469 us | CI run, `wake`, extracted |
+| Power-down current, worse of all ones and all zeros | 2 uA max | | | 1.677 uA | CI run, `pd`, extracted |
+| Array leakage in power-down, both loads | 0.15 uA max (own row, budget) | | | 0.063 uA | CI run, `leak`, extracted |
+| Active power, -6 dBFS stream | 1.5 mW max | 1.144 mW | | | CI run, `stream`, extracted |
+| Stream error against the designed filter, to fs/32 | -40 dB max | -49.19 dB | | | CI run, `stream`, extracted |
+| Common-source excursion on an edge | 50 mV (budget) | 135.8 mV | 139.3 mV | 122.1 mV | CI run, `impulse`, extracted |
+| Impulse tail, periods 26 and 27 | | 0.038 mV | 0.089 mV | 0.164 mV | CI run, `impulse`, extracted |
 | Array output capacitance, worse side | 850 fF (own row) | 755.4 fF | 726.5 fF | 767.1 fF | CI run, `array` of `signoff/ventap_array.toml`, extracted |
 | Sequencer bench failures, unknowns | 0, 0 | 0, 0 | | | CI run, `seq` (Icarus, RTL) |
 
-The planted fault, the tap-11 driver's power-down input tied to vss, raises the power-down
-current to 35.88 uA (CI run, `faults`). The extracted array's data
-lines cost power: on the schematic array the stream bench gave 0.873 mW and -55.97 dB.
+The planted fault that leaves the load header on in power-down raises the array leakage to
+0.330 uA (CI run, `faults`). The older planted fault, the tap-11 driver's power-down input
+tied to vss, is no longer caught: since the header cuts every unit's supply in power-down,
+that driver draws nothing there, and the pd bench gives 1.697 uA with it (`signoff sim` at
+ff_hot, extracted). It stays in the configuration and in `signoff/pending` as an open miss.
+The extracted array's data lines cost power: on the schematic array the stream bench gave
+0.873 mW and -55.97 dB.
 
 At the six crossed corners (`make crossed` at revision 7414d61, extracted array, outside CI)
 the stopband stays at 43.8 to 46.6 dB and the full-scale current at 297.8 to 308.4 uA. The
@@ -231,27 +238,31 @@ so its gated clock counts in the power from period 40 on.
 
 With the extracted array (1,260 devices and 6,187 capacitors where the schematic had 768
 active devices) and the kick replica, runs cost more than on the first landing. The times
-below are those of the CI run of revision 5e9e964, each from the start of a run's deck to
+below are those of the CI run of revision 869ba02, each from the start of a run's deck to
 the end of its log, with 4 to 8 ngspice runs sharing the 8 cores:
 
 | Run | Runs | Each | Sum |
 |---|---|---|---|
-| `impulse`, three corners | 3 | 6.1 to 6.6 min | 19 min |
-| `taps`, tt, 30 seeds | 30 | 82 to 116 s | 49 min |
-| `wake`, three corners, 1.5 us lead-in in power-down and 0.7 us after release | 3 | 27.6 to 32.4 min | 90 min |
-| `stream`, tt, 180 periods with the sequencer's gate netlist | 1 | 62.6 min | 63 min |
-| `pd`, ff_hot, operating point of two copies | 1 | 4.4 min | 4 min |
-| planted fault, `pd` at ff_hot | 1 | about 4 min | 4 min |
+| `impulse`, three corners | 3 | 6.8 to 7.2 min | 21 min |
+| `taps`, tt, 30 seeds | 30 | 85 to 130 s | 53 min |
+| `wake`, three corners, 1.5 us lead-in in power-down and 0.7 us after release | 3 | 23.1 to 25.7 min | 73 min |
+| `stream`, tt, 180 periods with the sequencer's gate netlist | 1 | 53.0 min | 53 min |
+| `pd`, ff_hot, operating point of two copies | 1 | 5.7 min | 6 min |
+| `leak`, ff_hot, operating point | 1 | 19 s | 0.3 min |
+| planted faults, `leak` and `pd` at ff_hot, one after the other | 2 | 1 and 7 min | 8 min |
 
-`.ci/run` printed 222.4 minutes of user CPU time for all that it ran (`times`), and took 77.6
-minutes on 8 cores, of which the spec check of `signoff/ventap.toml` took 71.6 minutes, set by
-the stream bench. Both miss the aims of 200 minutes of CPU and 45 minutes of wall time, so a
-2-core machine would need at least 111 minutes of simulation, close to CI's two hours. The
-lead-in of the wake bench costs 3.8 minutes of each run (a run stopped at release, tt). A
-10 ns pilot of the old static transient of the pd bench took 278 s, so reading the operating
-point saved most of its 40 minutes. The next savings are the stream bench's 40 periods before
-the power record, in which its sequencer reaches ready, and the taps bench, whose 25 states
-could be operating points once every seed converges without gmin stepping.
+`.ci/run` printed 213.1 minutes of user CPU time for all that it ran (`times`), and took 72.8
+minutes on 8 cores. The spec check of `signoff/ventap.toml` took 62.7 minutes and its planted
+faults 7.8 minutes. Both figures miss the aims of 200 minutes of CPU and 45 minutes of wall
+time, so a 2-core machine would need at least 107 minutes of simulation, close to CI's two
+hours. The stream run sets the wall time, and signoff starts it only once the impulse runs and
+the 30 taps seeds have taken their cores, 8.5 minutes into the spec check. Against the CI run
+of revision 5e9e964 (222.4 minutes of CPU, 77.6 minutes), the stream and wake benches now
+take twice the default time-step tolerance and the wake bench a 4 ns step limit in its
+unclocked lead-in, which cut the stream run from 62.6 to 53.0 minutes and the three wake runs
+from 90 to 73 minutes with the same figures within 0.04 dB and 0.2 ns (see the design
+failures, "CI over its time aims"). The idle gate netlist of the sequencer costs more than
+half again as much per Newton iteration as the rest of the stream bench's circuit.
 
 ## Repository
 
