@@ -191,8 +191,9 @@ Nothing was simulated for them before the circuit was built.
      - closed: with the kick replica and ready 24 clocks after unmute, the
        ``wake`` bench at wake_cycles of 64 puts ready 4.8 to 78.2 ns after
        the output's last entry into the 0.5% band at the three corners, and
-       at 48 ready comes 42.4 ns early at ss_cold. The datasheet minimum is
-       64 and the default 96.
+       at 48 ready comes 42.4 ns early at ss_cold. With the load header,
+       64 at ss_cold gives 11.4 ns. The datasheet minimum is 64 and the
+       default 96.
      - ``wake`` bench at the default (CI) and at 32, 48 and 64 (Ventap,
        Wake-up)
 

@@ -445,8 +445,9 @@ idle gate netlist costs more than half again as much as the rest of the
 circuit. The plan keeps that netlist in the bench so that its leakage and
 clock gate count in the power.
 
-Whole stream runs of the CI run's deck then measured the time-step control
-against the default (gear, trtol 7, -49.03 dB, 1.1428 mW, fitted delay
+Whole runs of the decks of the CI run of revision 5e9e964 (extracted
+array, before the load header), by hand with ngspice on one core each,
+then measured the time-step control against the default (gear, trtol 7, -49.03 dB, 1.1428 mW, fitted delay
 -1.094 ns, 14,114 time points):
 
 .. list-table::
@@ -475,12 +476,12 @@ against the default (gear, trtol 7, -49.03 dB, 1.1428 mW, fitted delay
 
 The trapezoidal runs move the error by up to 1 dB and the fitted delay by
 up to 0.6 ns, so gear stays. The stream bench now sets trtol to 14, and
-the wake bench sets ``xtrtol`` to 14: at tt and ss_cold its wake figures
+the wake bench sets ``xtrtol`` to 14: on the same decks, at tt and ss_cold its wake figures
 stayed within 0.2 ns (0.4241 and 0.4119 us, ready margins 62.31 and
 74.45 ns) with 15% fewer time points, and a step limit of 4 ns instead of
 1 ns took 6 to 7% fewer iterations again with the same figures (0.4241 us
-at tt, 0.4512 us at ff_hot, ready margins 62.30 and 35.19 ns). The taps bench at trtol 14 took 10%
-fewer time points but only 3% less time (two seeds at tt), so it keeps the
+at tt, 0.4512 us at ff_hot, ready margins 62.30 and 35.19 ns). The taps
+bench at trtol 14 took 10% fewer time points but only 3% less time (two seeds at tt), so it keeps the
 default.
 
 The clean-clone CI run of revision 869ba02, with these settings and the

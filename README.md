@@ -61,7 +61,9 @@ At the six crossed corners (`make crossed` at revision 7414d61, extracted array,
 the stopband stays at 43.8 to 46.6 dB and the full-scale current at 297.8 to 308.4 uA. The
 common-source step (111.9 to 152.1 mV) and the tap skew exceed their budgets there as at the
 locked corners, and at ff_hot_wcs the steering switches' common node sits 22 mV under the
-low output level. The pd bench's operating point is found at only some crossings. The
+low output level. Those runs predate the load header. With it, the impulse bench at ff_hot_wcs
+gives 46.62 dB, 308.24 uA and a common node 19 mV under the low output level (`signoff sim
+corners/crossed.toml impulse --corner ff_hot_wcs` at revision a829bf7, extracted). The pd bench's operating point is found at only some crossings. The
 table is in "Crossed corners". The tap skew at the switch gates is 47.6 ps rms at tt without
 mismatch and 43.4 to 48.9 ps (median 46.8 ps) over ten mismatch seeds (`make
 skew-mismatch` at revision 1dce4fd, extracted array), against a budget of 5 ps. On the schematic array it was 4.05 to 5.23 ps, so the drawn
@@ -155,22 +157,25 @@ At ss_cold the residue is nearly zero, but the line settles only when boost ends
 replica stays on the line until then and slows it. A shorter boost wakes faster, but ready
 then comes sooner as well. The wake bench was run at lower wake_cycles at every corner
 (`signoff sim` on a copy of revision 4a8cb19 with the bench's `wake_cycles` parameter changed
-and its run shortened to 0.55 or 0.6 us after release, extracted array; the circuit is that
-of this revision):
+and its run shortened to 0.55 or 0.6 us after release, extracted array, before the load
+header; the row marked "header" is the same run at ss_cold on a copy of revision a829bf7):
 
 | wake_cycles | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | 32 | wake-up / ready after the band | 0.258 us / -21.9 ns | 0.327 us / -90.9 ns | 0.207 us / 29.1 ns |
 | 48 | wake-up / ready after the band | 0.289 us / 9.9 ns | 0.341 us / -42.4 ns | 0.218 us / 80.8 ns |
 | 64 | wake-up / ready after the band | 0.328 us / 33.3 ns | 0.357 us / 4.8 ns | 0.283 us / 78.2 ns |
-| 96 (default) | wake-up / ready after the band | 0.424 us / 62.3 ns | 0.412 us / 74.3 ns | 0.451 us / 35.2 ns |
+| 64, header | wake-up / ready after the band | | 0.350 us / 11.4 ns | |
+| 96 (default) | wake-up / ready after the band | 0.419 us / 67.7 ns | 0.412 us / 74.5 ns | 0.444 us / 42.3 ns |
 
-The 96 row is the CI run above. At ss_cold the line itself sets the wake (it is within 0.5 mV
+The 96 row is the CI run above, with the header. Before it, the CI run of revision 5e9e964
+gave 0.424 us / 62.3 ns, 0.412 us / 74.3 ns and 0.451 us / 35.2 ns. At ss_cold the line itself sets the wake (it is within 0.5 mV
 only 0.32 to 0.35 us after release whatever the boost), so a short wake_cycles lets ready
 rise before the output has settled. The lowest wake_cycles shown honest at every corner is 64,
 set by ss_cold, and the datasheet gives it as the minimum. Values between 48 and 64 were not
-run. The default of 96 keeps 32 clocks over it, and ready at least 35 ns after the band at
-every corner. The shortest power-down time shown is 0.4 us, after which a release starts
+run. The header left that choice as it was (ready 11.4 ns after the band at 64 and ss_cold).
+The default of 96 keeps 32 clocks over it, and ready at least 42 ns after the band at every
+corner. The shortest power-down time shown is 0.4 us, after which a release starts
 from a line within 2.9 mV of its settled value and settles as a first release does.
 
 The tap weights are integers, symmetric and non-negative, and sum to exactly 192:
