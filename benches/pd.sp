@@ -6,10 +6,6 @@ power-down current of the whole circuit, clock stopped
 .include build/ventap_seq_gates.spice
 .include build/stim/pd_nodeset.inc
 
-* KLU fails this operating point when a driver is left out of power-down,
-* where the sparse solver converges
-.option sparse
-
 vdd vdd 0 {vdd}
 va vdd vdd_a 0
 vb vdd vdd_b 0

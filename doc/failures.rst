@@ -120,6 +120,12 @@ sf and 0.037 uA at tt, the same metastable point at ss_cold_bcs, and no
 answer within 15 minutes at fs and ss_cold_1v32. KLU failed at all of those.
 The row is set at ff_hot alone, so this stays with the crossed corners.
 
+With the load header the intact circuit and the planted driver fault both
+converge under KLU at ff_hot, with the same figures as under the sparse
+solver (1.677 and 1.697 uA), in 103 s and 248 s against 340 s and about
+7 minutes in the CI run of revision 869ba02. The bench therefore runs with
+KLU again, like every other bench.
+
 The stream bench of the same CI run stopped in its post script, because
 settle_cycles of 24 made its sequencer ready 115.8 ns after the start,
 after its power record began at 62.5 ns. The record now starts at period

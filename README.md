@@ -269,6 +269,11 @@ from 90 to 73 minutes with the same figures within 0.04 dB and 0.2 ns (see the d
 failures, "CI over its time aims"). The idle gate netlist of the sequencer costs more than
 half again as much per Newton iteration as the rest of the stream bench's circuit.
 
+After that run the pd bench went back to KLU, which with the load header converges for the
+circuit and its planted driver fault with the same figures, in 103 s and 248 s at ff_hot
+(`signoff sim`, one run at a time on an otherwise idle machine, revision a829bf7 with the
+change) against 340 s and about 7 minutes in the CI run.
+
 ## Repository
 
 | Folder | Contents |
