@@ -271,7 +271,7 @@ half again as much per Newton iteration as the rest of the stream bench's circui
 
 After that run the pd bench went back to KLU, which with the load header converges for the
 circuit and its planted driver fault with the same figures, in 103 s and 248 s at ff_hot
-(`signoff sim`, one run at a time on an otherwise idle machine, revision a829bf7 with the
+(`signoff sim`, the two runs side by side on an otherwise idle machine, revision a829bf7 with the
 change) against 340 s and about 7 minutes in the CI run.
 
 ## Repository
