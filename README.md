@@ -274,6 +274,11 @@ After that run the pd bench went back to KLU, which with the load header converg
 circuit and its planted driver fault with the same figures, in 103 s and 248 s at ff_hot
 (`signoff sim`, the two runs side by side on an otherwise idle machine, revision a829bf7 with the
 change) against 340 s and about 7 minutes in the CI run.
+A second clean-clone CI run, of revision afaa228 with the pd bench on KLU, gave the same
+figures to the last printed digit and ended in SIGNOFF OPEN with exit 0, in 74.6 minutes and
+217.5 minutes of CPU. Its pd run took 2.0 minutes and the planted faults 4.7 minutes, but the
+taps, impulse, wake and stream runs each took 4 to 20% longer than in the first run, so the
+spread from run to run on this machine is of that order.
 
 ## Repository
 
