@@ -69,6 +69,6 @@ vnb loadn_b outn_b 0
 op
 set wr_singlescale
 set wr_vecnames
-wrdata leak.txt v(vdd) i(va) i(vla) i(vpa) i(vna) v(outp_a) v(outn_a) i(vb) i(vlb) i(vpb) i(vnb) v(outp_b) v(outn_b)
+wrdata leak.txt v(vdd) i(va) i(vla) i(vpa) i(vna) v(outp_a) v(outn_a) i(vpb) v(outp_b) v(outn_b)
 .endc
 .end

@@ -155,4 +155,3 @@ def test_true_op_required(tmp_path):
         require_true_op(tmp_path)
     (tmp_path / "run.log").write_text("Note: Dynamic gmin stepping completed\n")
     require_true_op(tmp_path)
-
