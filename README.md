@@ -28,10 +28,11 @@ the figures marked "extracted" come from the drawn array with schematic drivers,
 line and loads. The run ended in SIGNOFF OPEN with exit 0: every row was met but those of the
 model and the sequencer's flow, which are not built, and of the two planted faults one was
 caught and one is listed as open (below). `signoff/ventap_array.toml` ended in SIGNOFF PASS.
-Two later revisions change code. a829bf7 moves the operating-point check of the pd and leak
+Three later revisions change code. a829bf7 moves the operating-point check of the pd and leak
 post scripts into one function, and both scripts read that run's folders again with the same
-figures. caf4c61 returns the pd bench to KLU, which gives the same figures (see Run time). The
-rest are documents and the open list.
+figures. caf4c61 returns the pd bench to KLU, which gives the same figures (see Run time).
+9bc4506 drops columns that the leak bench wrote and its post script never read, and `signoff
+sim` of it at ff_hot gives the same figures. The rest are documents and the open list.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
