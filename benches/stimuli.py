@@ -54,6 +54,14 @@ def main(folder):
     (folder / "skew_ic.inc").write_text(flop_conditions(
         [("xdut.xdline", skew_start())]))
 
+    # edge bench: every pattern repeats within four bits, so tap k starts
+    # from start(k mod 4), which the bench sets per pattern
+    with open(folder / "edge_ic.inc", "w") as handle:
+        for tap in range(TAPS):
+            for node, level in FLOP_NODES.items():
+                value = f"vdd*start{tap % 4}" if level else f"vdd*(1-start{tap % 4})"
+                handle.write(f".ic v(xdut.xdline.xff{tap}.{node})={{{value}}}\n")
+
     # the first TAPS bits are already in the delay line when the run starts
     bits = seeded_stream(TAPS + STREAM_PERIODS, STREAM_SEED)
     history, played = bits[:TAPS], bits[TAPS:]
