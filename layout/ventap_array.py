@@ -341,6 +341,33 @@ def build(path):
                         d.box(top, "m3", x - 0.375, y_track - 0.1, x + 0.375, y_track + 0.1)
                         d.via(top, "via3", x, y_track)
 
+    # vss shields: metal3 between the sp tracks (broken around the sn vias)
+    # and metal4 between the sn tracks, over each sp track. A line that
+    # couples to another tap's line switches later when that tap switches
+    # against it, so a tap's timing followed its neighbours' data
+    gap = 0.375 + 0.21
+    right_column = (sites_x - 1) * w
+    for row, taps in enumerate(taps_by_row):
+        y0 = (row + 1) * h
+        for index, tap in enumerate(taps):
+            y_m3, y_m4 = y0 + unit.sn_track(index), y0 + unit.sp_track(index)
+            holes = sorted((c + 1) * w + unit.x_sn for c, t in enumerate(grid[row]) if t == tap)
+            edges = [0.1] + [x for hole in holes for x in (hole - gap, hole + gap)] + [sites_x * w - 0.1]
+            for start, stop in zip(edges[::2], edges[1::2]):
+                d.box(top, "m3", start, y_m3 - 0.1, stop, y_m3 + 0.1)
+                stubs = [column * w + x_off for column in range(sites_x) for x_off in unit.x_vss
+                         if start + 0.3 <= column * w + x_off <= stop - 0.3]
+                if not stubs:
+                    raise ValueError(f"shield segment of tap {tap} in row {row} reaches no vss column")
+                for x in stubs:
+                    d.via(top, "via2", x, y_m3)
+
+            x_tie = right_column + unit.x_vss[1]
+            d.box(top, "m4", 0.1, y_m4 - 0.1, x_tie + 0.3, y_m4 + 0.1)
+            d.box(top, "m3", x_tie - 0.375, y_m4 - 0.1, x_tie + 0.375, y_m4 + 0.1)
+            d.via(top, "via3", x_tie, y_m4)
+            d.via(top, "via2", x_tie, y_m4)
+
     # probe: common-source node of the first tap-11 unit, named for the benches
     row, column = min((r, c) for r, taps in enumerate(grid) for c, t in enumerate(taps) if t == PROBE_TAP)
     x = (column + 1) * w + unit.common_x
