@@ -495,3 +495,119 @@ load header, took 72.8 minutes and 213.1 minutes of CPU. The stream run took
 53.0 minutes and the wake runs 23.1 to 25.7 minutes each, so both aims are
 still missed, and the stream bench's gate netlist is the largest cost left.
 
+
+Rise-fall asymmetry and neighbour-dependent timing
+--------------------------------------------------
+
+A least-squares fit of the stream bench showed a charge that every switching
+unit costs whichever its direction, and the impulse response of an isolated
+0 had 2.3 to 2.7% more area than twice the all-ones output. Two benches now
+measure the cause. The ``transfer`` bench reads 14 settled codes, and the
+``edge`` bench plays three repeating streams through the whole circuit but
+the sequencer. The streams 0011 (neighbours still on every edge), 01
+(neighbours switching against) and 0111 (one of each) hold one code
+throughout, 0, 0 and 96 units, because the filter has zeros at fs/4 and
+fs/2. The mean differential current over whole periods, less its static
+value, is then the charge that the rising and falling units lose, and the
+switch-gate crossings give each tap's share. The edge bench costs 3.3 CPU
+minutes at tt on the extracted array of revision 259bc24 and 4.0 minutes
+with the shields below, the transfer bench 1.1 minutes.
+
+The static transfer is not the cause: ``inl_units`` is 0.024 at tt
+(extracted, revision e4e4675), against 0.9 unit if the impulse area were
+all static. At tt on the drawn array of revision 259bc24 the edge bench
+gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Still, code 0
+     - Against, code 0
+     - One of each, code 96
+     - Pattern spread
+   * - Schematic array
+     - 0.0 ps
+     - 0.0 ps
+     - 39.9 ps
+     - 9.3 ps
+   * - Extracted array
+     - 35.6 ps
+     - 61.3 ps
+     - 75.3 ps
+     - 122.8 ps
+   * - Extracted, reltol 1e-4 and a 20 ps step limit
+     - 35.1 ps
+     - 59.4 ps
+     - 75.3 ps
+     - 123.7 ps
+
+The first three columns are the charge asymmetry, rise less fall delay from
+the clock edge to the output current, as a mean over the units. Tighter
+tolerances move none of them by more than 2 ps, so they are not a numerical
+charge error. At code 0 the schematic is exactly symmetric, so the 36 to
+61 ps there come from the drawing, and their growth from still to against
+neighbours shows the coupling between taps' lines. The sp and sn lines are
+unlike (sp11 166.4 fF and sn11 173.3 fF, sp12 189.8 fF and sn12 202.8 fF,
+and 7.2 fF from sp11 to the gate line against 4.0 fF from sn11), and 125 fF
+of sp11's 166 fF and 142 fF of sn11's 173 fF couple to other taps' lines.
+
+The term at code 96 grows with the level difference between the outputs
+and is the cells' own. Schematic block runs with one change each, against
+39.9 ps:
+
+* outputs 0.2 V higher (loads fed from an ideal vdd + 0.2 V): 31.8 ps, so
+  the on switch's headroom gives about 8 ps;
+* switch-gate high level 0.15 V lower (output stages fed from an ideal
+  vdd - 0.15 V): 34.6 ps;
+* driver pull-down as strong as the pull-up (2.5 times the stage): 39.9 ps,
+  so the drivers' unequal edges give nothing (pattern spread 5.8 ps);
+* an ideal 100 pF on the gate line: 41.1 ps, so the gate line does not
+  carry it;
+* switches 0.2 um wide instead of 0.5 um: 27.2 ps.
+
+Only the switch width moves it much, which points at the switches' own
+channel charge, whose share to the drain follows the drain voltage, rather
+than at their headroom. The common-source dip is common to both edges and
+cancels at code 0 on the schematic.
+
+Three changes were measured on the extracted array at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Worst tap at code 0
+     - Code 96
+     - Pattern spread
+     - Kept
+   * - vss shields in the array: metal3 between the sp tracks, metal4
+       between the sn tracks over each sp track
+     - 27.0 / 27.4 ps (still / against)
+     - 95.0 ps
+     - 94.3 ps
+     - yes
+   * - Driver pull-down as strong as the pull-up (schematic array)
+     - 0.0 ps
+     - 39.9 ps
+     - 5.8 ps
+     - no
+   * - Switches 0.2 um wide (schematic array)
+     - 0.0 ps
+     - 27.2 ps
+     - 3.1 ps
+     - no
+
+The shields cut the coupling of sp11 to other taps' lines from 125 to
+38 fF, but double each line's capacitance (sp11 360 fF, sn11 375 fF), so the
+drivers' edges slow and the code-96 term grows. Where the 38 fF left sit
+was not traced, and the trunks at the array's edges still run side by side
+without shields. The spread is now largest on the small taps (4, 18 and
+19), whose drivers are sized for a few units. The shields stay because they remove the cause
+of the neighbour dependence in the array. The other two were block runs.
+The narrow switch changes the unit, so it needs its layout and the leak, pd
+and wake benches, which did not fit in this round. Every
+row stays above its 3 ps limit, so both rows are open with these figures.
+The next steps are vss between the trunks, each driver sized to its own
+line's extracted capacitance, and a switching scheme that makes the number
+of transitions a period independent of the data.

@@ -70,7 +70,7 @@ def _repeats_are_middle(units_on):
 
 def driver_weights(top_text):
     """Units of each driven tap, from the driver instances of the top netlist."""
-    found = re.findall(r"^xdrv(\d+) .* ventap_driver units=(\d+)\s*$", top_text, re.MULTILINE)
+    found = re.findall(r"^xdrv(\d+) .* ventap_driver units=(\d+)\b", top_text, re.MULTILINE)
     if not found:
         raise ValueError("the top netlist holds no driver instances")
     return {int(tap): int(units) for tap, units in found}
