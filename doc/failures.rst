@@ -509,13 +509,15 @@ the sequencer. The streams 0011 (neighbours still on every edge), 01
 throughout, 0, 0 and 96 units, because the filter has zeros at fs/4 and
 fs/2. The mean differential current over whole periods, less its static
 value, is then the charge that the rising and falling units lose, and the
-switch-gate crossings give each tap's share. The edge bench costs 3.3 CPU
-minutes at tt on the extracted array of revision 259bc24 and 4.0 minutes
-with the shields below, the transfer bench 1.1 minutes.
+switch-gate crossings give each tap's share. One edge run took 3.3 CPU
+minutes at tt on the extracted array of revision 259bc24, and 3.8 (ff_hot)
+to 4.2 minutes (tt) on the shielded array with its resized drivers, with
+other runs sharing the machine. A transfer run takes 1.1 minutes.
 
-The static transfer is not the cause: ``inl_units`` is 0.024 at tt
-(extracted, revision e4e4675), against 0.9 unit if the impulse area were
-all static. At tt on the drawn array of revision 259bc24 the edge bench
+The static transfer is not the cause. ``inl_units`` is 0.024 at tt, 0.021
+at ss_cold and 0.030 at ff_hot, against 0.9 unit if the impulse area were
+all static (a static state, so the same on the schematic and the extracted
+array). At tt on the drawn array of revision 259bc24 the edge bench
 gave:
 
 .. list-table::
@@ -571,43 +573,55 @@ channel charge, whose share to the drain follows the drain voltage, rather
 than at their headroom. The common-source dip is common to both edges and
 cancels at code 0 on the schematic.
 
-Three changes were measured on the extracted array at tt:
+Three changes were made to the drawn array and the drivers, each measured
+with the edge bench at tt on the extracted array:
 
 .. list-table::
    :header-rows: 1
 
    * - Change
-     - Worst tap at code 0
+     - Worst tap at code 0 (still / against)
      - Code 96
      - Pattern spread
-     - Kept
-   * - vss shields in the array: metal3 between the sp tracks, metal4
-       between the sn tracks over each sp track
-     - 27.0 / 27.4 ps (still / against)
+   * - vss shields in the array, metal3 between the sp tracks and metal4
+       between the sn tracks over each sp track (revision e1b338d)
+     - 27.0 / 27.4 ps
      - 95.0 ps
      - 94.3 ps
-     - yes
-   * - Driver pull-down as strong as the pull-up (schematic array)
-     - 0.0 ps
-     - 39.9 ps
-     - 5.8 ps
-     - no
-   * - Switches 0.2 um wide (schematic array)
-     - 0.0 ps
-     - 27.2 ps
-     - 3.1 ps
-     - no
+   * - Each driver's two output stages sized to their own line's extracted
+       capacitance (revision f2fc420)
+     - 21.2 / 27.9 ps
+     - 76.2 ps
+     - 49.5 ps
+   * - vss between the vertical trunks, the track shields carried out to the
+       trunks (revision 3a82598), then the drivers sized again to these lines
+       (revision e25cc6e)
+     - 24.7 / 26.0 ps, then 20.9 / 22.3 ps
+     - 77.8 ps, then 76.7 ps
+     - 3.23 ps, then 2.89 ps
 
-The shields cut the coupling of sp11 to other taps' lines from 125 to
-38 fF, but double each line's capacitance (sp11 360 fF, sn11 375 fF), so the
-drivers' edges slow and the code-96 term grows. Where the 38 fF left sit
-was not traced, and the trunks at the array's edges still run side by side
-without shields. The spread is now largest on the small taps (4, 18 and
-19), whose drivers are sized for a few units. The shields stay because they remove the cause
-of the neighbour dependence in the array. The other two were block runs.
-The narrow switch changes the unit, so it needs its layout and the leak, pd
-and wake benches, which did not fit in this round. Every
-row stays above its 3 ps limit, so both rows are open with these figures.
-The next steps are vss between the trunks, each driver sized to its own
-line's extracted capacitance, and a switching scheme that makes the number
-of transitions a period independent of the data.
+The track shields cut the coupling of sp11 to other taps' lines from 125 to
+38 fF but doubled each line's capacitance (sp11 360 fF, sn11 375 fF), so
+the drivers' edges slowed and the code-96 term grew. Sizing each output
+stage to its own line (0.0105 of a stage per fF of wiring and 1.5 fF of
+switch gate a unit, the latch following both stages) restored the edges.
+The 38 fF left ran along the trunks, which sat side by side at 0.6 um, and
+with vss between them the coupling of any line to other taps' lines is
+6.4 fF or less (sp11 406 fF, sn11 420 fF). All three changes are kept, and
+the pattern spread now meets its 3 ps row. The array grows from 141.4 um to
+169.4 um wide and its output capacitance stays at 767.5 fF at tt.
+
+Two block runs on the schematic array were not adopted. A driver pull-down
+as strong as the pull-up left the code-96 term at 39.9 ps. Switches 0.2 um
+wide cut it to 27.2 ps, but they change the unit, so they need the layout
+and the leak, pd and wake benches, which did not fit in this round.
+
+The asymmetry stays above its 3 ps row at every corner, so that row is
+open. Two parts are left. At code 0 every unit loses about 18 ps after its
+gate crossing (rise and fall of the gates differ by 3.3 ps at most), which the schematic
+does not show, so the drawn unit or output trees still differ between the
+two sides. At code 96 the cells add about 40 ps, which appear only when
+the outputs sit at different levels. A switching scheme that makes the number of
+transitions a period independent of the data would turn both into an
+offset, at the cost of a second switch pair and driver a tap, and it did
+not fit in this round.

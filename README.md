@@ -81,11 +81,15 @@ below the band. `make demo` remakes it.
 ![Drawn unit array](doc/ventap_array.png)
 
 The unit array is drawn by `layout/ventap_array.py` (`make layout`), with 192 units in 12 rows
-of 16 inside a ring of 60 dummies, 141.4 by 115.6 um. Each tap's units are spread by the
+of 16 inside a ring of 60 dummies, 169.4 by 115.6 um. Each tap's units are spread by the
 pseudo-double-centroid placement of "Scalable Digital-to-RF Processor for Multi-standard and
 Multi-band Low Power Wireless Transmitter in 5 GHz and 60 GHz" (section 6.2.1). The sp lines
 run along the rows on Metal3 to trunks on the left, the sn lines on Metal4 to trunks on the
-right, and outp and outn are combs of Metal2 columns that rise and fall to equal buses.
+right, and outp and outn are combs of Metal2 columns that rise and fall to equal buses. Every
+data line is boxed in by vss: Metal3 between the sp tracks, Metal4 between the sn tracks over
+each sp track, and Metal2 between the trunks, because a line that couples to another tap's line
+switches later when that tap switches against it. Each driver's two output stages are sized to
+their own line's extracted capacitance.
 `signoff run signoff/ventap_array.toml` checks it alone. `make plot` remakes the picture.
 
 ## Datasheet
