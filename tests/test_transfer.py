@@ -1,3 +1,8 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -107,3 +112,31 @@ def test_driver_weights_from_the_top():
     assert driver_weights(text) == {3: 1, 11: 21}
     with pytest.raises(ValueError):
         driver_weights("* nothing\n")
+
+
+def run_post(folder):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    root = Path(__file__).resolve().parents[1]
+    result = subprocess.run([sys.executable, "-m", "benches.transfer_post"], cwd=root, env=env,
+                            capture_output=True, text=True)
+    return result.returncode, result.stdout
+
+
+def test_transfer_post_reads_the_bench(tmp_path):
+    labels = [state_label(s, TAPS) for s in states(TAPS)]
+    n = codes()
+    levels = -5e-3 * (n - UNITS / 2)
+    levels[2] -= 5e-3 * 0.1
+    write_rows(tmp_path / "transfer.txt", labels, levels=levels)
+    (tmp_path / "run.log").write_text("op\n")
+    code, out = run_post(tmp_path)
+    assert code == 0
+    assert "inl_units = 0.1000" in out
+
+
+def test_transfer_post_fails_on_a_fallen_back_operating_point(tmp_path):
+    labels = [state_label(s, TAPS) for s in states(TAPS)]
+    write_rows(tmp_path / "transfer.txt", labels)
+    (tmp_path / "run.log").write_text("Note: Transient op started\n")
+    code, out = run_post(tmp_path)
+    assert code != 0 and "inl_units" not in out

@@ -1,0 +1,83 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ventap.edge import PATTERNS, tap_bit
+
+ROOT = Path(__file__).resolve().parents[1]
+PERIOD = 3.90625e-9
+STEP = 2e-12
+WEIGHTS = {3: 1, 4: 2, 5: 4, 6: 7, 7: 10, 8: 14, 9: 17, 10: 20, 11: 21, 12: 21, 13: 20, 14: 17,
+           15: 14, 16: 10, 17: 7, 18: 4, 19: 2, 20: 1}
+RESISTANCE = 1500.0
+UNIT = 1.6e-6
+STOPS = {"still": 6.6, "against": 4.6, "level": 6.6}
+
+
+def levels(times, pattern, tap, rising, falling, ramp):
+    edges = PERIOD * (0.5 + np.arange(8))
+    level = np.full(times.size, 2.0 * tap_bit(pattern, tap, -1) - 1)
+    for edge, at in enumerate(edges):
+        old, new = tap_bit(pattern, tap, edge - 1), tap_bit(pattern, tap, edge)
+        if old == new:
+            continue
+        middle = at + (rising if new else falling)
+        shape = np.clip((times - middle) / ramp + 0.5, 0, 1)
+        target = 2.0 * new - 1
+        level = np.where(times >= middle - ramp / 2, -target + 2 * target * shape, level)
+    return level
+
+
+def write_run(folder, name, rising, falling):
+    pattern = PATTERNS[name]
+    times = np.arange(0, STOPS[name] * PERIOD, STEP)
+    corners = [(0.0, 0.0)]
+    for edge in PERIOD * (0.5 + np.arange(8)):
+        corners += [(edge - 25e-12, 0.0), (edge + 25e-12, 1.2), (edge + PERIOD / 2 - 25e-12, 1.2),
+                    (edge + PERIOD / 2 + 25e-12, 0.0)]
+    clock = np.interp(times, *zip(*corners))
+    current = sum(units * UNIT * levels(times, pattern, tap, rising, falling, 2e-12) for tap, units in WEIGHTS.items())
+    columns = {"v(clk)": clock, "v(rl_p)": np.full(times.size, 1.2 - 300e-6 * RESISTANCE),
+               "v(rl_n)": np.full(times.size, 1.2), "v(outp)": 0.96 - current * RESISTANCE / 2,
+               "v(outn)": 0.96 + current * RESISTANCE / 2}
+    for tap in WEIGHTS:
+        wave = levels(times, pattern, tap, rising, falling, 200e-12)
+        columns[f"v(xdut.xdac.sp{tap})"] = 0.6 + 0.6 * wave
+        columns[f"v(xdut.xdac.sn{tap})"] = 0.6 - 0.6 * wave
+    names = list(columns)
+    table = np.column_stack([times] + [columns[n] for n in names])
+    np.savetxt(folder / f"edge_{name}.txt", table, header=" ".join(["time"] + names), comments="")
+
+
+def run_post(folder):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD="1.2")
+    result = subprocess.run([sys.executable, "-m", "benches.edge_post"], cwd=ROOT, env=env,
+                            capture_output=True, text=True)
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    return result.returncode, {name: float(value) for name, value in figures.items()}
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_edge_post_known_answer(tmp_path, sign):
+    write_run(tmp_path, "still", 300e-12 + sign * 5e-12, 300e-12 - sign * 5e-12)
+    write_run(tmp_path, "against", 306e-12 + sign * 5e-12, 306e-12 - sign * 5e-12)
+    write_run(tmp_path, "level", 300e-12 + sign * 7e-12, 300e-12 - sign * 7e-12)
+    code, figures = run_post(tmp_path)
+    assert code == 0
+    assert figures["asymmetry_still_ps"] == pytest.approx(sign * 10.0, abs=0.3)
+    assert figures["charge_asymmetry_level_ps"] == pytest.approx(sign * 14.0, abs=0.3)
+    assert figures["asymmetry_ps"] == pytest.approx(14.0, abs=0.3)
+    assert figures["pattern_spread_ps"] == pytest.approx(6.0, abs=0.1)
+    assert figures["unit_current_ua"] == pytest.approx(1e6 * UNIT, rel=1e-3)
+
+
+def test_edge_post_fails_without_a_run(tmp_path):
+    write_run(tmp_path, "still", 300e-12, 300e-12)
+    write_run(tmp_path, "against", 300e-12, 300e-12)
+    code, figures = run_post(tmp_path)
+    assert code != 0
+    assert "asymmetry_ps" not in figures
