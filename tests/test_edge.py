@@ -18,11 +18,11 @@ def edges(count=7):
     return PERIOD * (0.5 + np.arange(count))
 
 
-def bit_wave(times, pattern, tap, rising, falling, ramp=200e-12):
+def bit_wave(times, pattern, tap, rising, falling, ramp=200e-12, period=PERIOD):
     """+1 while the tap holds one, -1 while zero, switching rising or falling
     after each edge with a linear ramp centred there."""
     level = np.full(times.size, 2.0 * tap_bit(pattern, tap, -1) - 1)
-    for edge, at in enumerate(edges()):
+    for edge, at in enumerate(period * (0.5 + np.arange(8))):
         old, new = tap_bit(pattern, tap, edge - 1), tap_bit(pattern, tap, edge)
         if old == new:
             continue

@@ -6,30 +6,15 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ventap.edge import PATTERNS, tap_bit
+from test_edge import WEIGHTS, bit_wave
+from ventap.edge import PATTERNS
 
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 3.90625e-9
 STEP = 2e-12
-WEIGHTS = {3: 1, 4: 2, 5: 4, 6: 7, 7: 10, 8: 14, 9: 17, 10: 20, 11: 21, 12: 21, 13: 20, 14: 17,
-           15: 14, 16: 10, 17: 7, 18: 4, 19: 2, 20: 1}
 RESISTANCE = 1500.0
 UNIT = 1.6e-6
 STOPS = {"still": 6.6, "against": 4.6, "level": 6.6}
-
-
-def levels(times, pattern, tap, rising, falling, ramp):
-    edges = PERIOD * (0.5 + np.arange(8))
-    level = np.full(times.size, 2.0 * tap_bit(pattern, tap, -1) - 1)
-    for edge, at in enumerate(edges):
-        old, new = tap_bit(pattern, tap, edge - 1), tap_bit(pattern, tap, edge)
-        if old == new:
-            continue
-        middle = at + (rising if new else falling)
-        shape = np.clip((times - middle) / ramp + 0.5, 0, 1)
-        target = 2.0 * new - 1
-        level = np.where(times >= middle - ramp / 2, -target + 2 * target * shape, level)
-    return level
 
 
 def write_run(folder, name, rising, falling):
@@ -40,12 +25,12 @@ def write_run(folder, name, rising, falling):
         corners += [(edge - 25e-12, 0.0), (edge + 25e-12, 1.2), (edge + PERIOD / 2 - 25e-12, 1.2),
                     (edge + PERIOD / 2 + 25e-12, 0.0)]
     clock = np.interp(times, *zip(*corners))
-    current = sum(units * UNIT * levels(times, pattern, tap, rising, falling, 2e-12) for tap, units in WEIGHTS.items())
+    current = sum(units * UNIT * bit_wave(times, pattern, tap, rising, falling, 2e-12, PERIOD) for tap, units in WEIGHTS.items())
     columns = {"v(clk)": clock, "v(rl_p)": np.full(times.size, 1.2 - 300e-6 * RESISTANCE),
                "v(rl_n)": np.full(times.size, 1.2), "v(outp)": 0.96 - current * RESISTANCE / 2,
                "v(outn)": 0.96 + current * RESISTANCE / 2}
     for tap in WEIGHTS:
-        wave = levels(times, pattern, tap, rising, falling, 200e-12)
+        wave = bit_wave(times, pattern, tap, rising, falling, 200e-12, PERIOD)
         columns[f"v(xdut.xdac.sp{tap})"] = 0.6 + 0.6 * wave
         columns[f"v(xdut.xdac.sn{tap})"] = 0.6 - 0.6 * wave
     names = list(columns)
