@@ -625,3 +625,59 @@ the outputs sit at different levels. A switching scheme that makes the number of
 transitions a period independent of the data would turn both into an
 offset, at the cost of a second switch pair and driver a tap, and it did
 not fit in this round.
+
+With all three changes (revision e25cc6e, extracted array, ``signoff sim``
+of each bench at each corner), the rows and the figures that must stay met
+read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Edge asymmetry
+     - 3 ps
+     - 76.7 ps
+     - 71.2 ps
+     - 81.1 ps
+   * - Pattern spread
+     - 3 ps
+     - 2.89 ps
+     - 2.92 ps
+     - 1.98 ps
+   * - Static INL (a static state)
+     - 0.15 unit
+     - 0.024
+     - 0.021
+     - 0.030
+   * - Stopband
+     - 40 dB
+     - 44.06 dB
+     - 44.08 dB
+     - 43.57 dB
+   * - Full-scale current
+     - 285 to 315 uA
+     - 306.05 uA
+     - 297.35 uA
+     - 309.15 uA
+   * - Common-source step
+     - 50 mV (budget)
+     - 135.3 mV
+     - 154.8 mV
+     - 113.5 mV
+   * - Array output capacitance
+     - 850 fF
+     - 767.5 fF
+     - 738.6 fF
+     - 779.1 fF
+
+The pd bench gives 1.796 uA at ff_hot (1.677 uA before the drivers grew)
+and the leak bench 0.063 uA. The wake bench at tt gives 0.452 us with ready
+34.6 ns after the output's last entry into the band, against 67.7 ns
+before, because the lines now couple differently to the gate line. The tap
+skew at the switch gates fell from 47.6 to 21.8 ps rms at tt. The pattern
+spread meets its row by less than 0.1 ps at ss_cold, and the planted fault
+that leaves out the metal4 shields raises it to 53.6 ps at tt.
