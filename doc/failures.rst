@@ -676,8 +676,9 @@ read:
 
 The pd bench gives 1.796 uA at ff_hot (1.677 uA before the drivers grew)
 and the leak bench 0.063 uA. The wake bench at tt gives 0.452 us with ready
-34.6 ns after the output's last entry into the band, against 67.7 ns
-before, because the lines now couple differently to the gate line. The tap
-skew at the switch gates fell from 47.6 to 21.8 ps rms at tt. The pattern
+34.6 ns after the output's last entry into the band, against 67.7 ns in
+the CI run of revision 869ba02; why the margin fell was not traced. The tap
+skew at the switch gates fell from 47.6 ps rms (revision 1dce4fd) to
+21.8 ps rms at tt. The pattern
 spread meets its row by less than 0.1 ps at ss_cold, and the planted fault
 that leaves out the metal4 shields raises it to 53.6 ps at tt.
