@@ -495,3 +495,190 @@ load header, took 72.8 minutes and 213.1 minutes of CPU. The stream run took
 53.0 minutes and the wake runs 23.1 to 25.7 minutes each, so both aims are
 still missed, and the stream bench's gate netlist is the largest cost left.
 
+
+Rise-fall asymmetry and neighbour-dependent timing
+--------------------------------------------------
+
+A least-squares fit of the stream bench showed a charge that every switching
+unit costs whichever its direction, and the impulse response of an isolated
+0 had 2.3 to 2.7% more area than twice the all-ones output. Two benches now
+measure the cause. The ``transfer`` bench reads 14 settled codes, and the
+``edge`` bench plays three repeating streams through the whole circuit but
+the sequencer. The streams 0011 (neighbours still on every edge), 01
+(neighbours switching against) and 0111 (one of each) hold one code
+throughout, 0, 0 and 96 units, because the filter has zeros at fs/4 and
+fs/2. The mean differential current over whole periods, less its static
+value, is then the charge that the rising and falling units lose, and the
+switch-gate crossings give each tap's share. One edge run took 3.3 CPU
+minutes at tt on the extracted array of revision 259bc24, and 3.8 (ff_hot)
+to 4.2 minutes (tt) on the shielded array with its resized drivers, with
+other runs sharing the machine. A transfer run takes 1.1 minutes.
+
+The static transfer is not the cause. ``inl_units`` is 0.024 at tt, 0.021
+at ss_cold and 0.030 at ff_hot, against 0.9 unit if the impulse area were
+all static (a static state, so the same on the schematic and the extracted
+array). At tt on the drawn array of revision 259bc24 the edge bench
+gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Still, code 0
+     - Against, code 0
+     - One of each, code 96
+     - Pattern spread
+   * - Schematic array
+     - 0.0 ps
+     - 0.0 ps
+     - 39.9 ps
+     - 9.3 ps
+   * - Extracted array
+     - 35.6 ps
+     - 61.3 ps
+     - 75.3 ps
+     - 122.8 ps
+   * - Extracted, reltol 1e-4 and a 20 ps step limit
+     - 35.1 ps
+     - 59.4 ps
+     - 75.3 ps
+     - 123.7 ps
+
+The first three columns are the charge asymmetry, rise less fall delay from
+the clock edge to the output current, as a mean over the units. Tighter
+tolerances move none of them by more than 2 ps, so they are not a numerical
+charge error. At code 0 the schematic is exactly symmetric, so the 36 to
+61 ps there come from the drawing, and their growth from still to against
+neighbours shows the coupling between taps' lines. The sp and sn lines are
+unlike (sp11 166.4 fF and sn11 173.3 fF, sp12 189.8 fF and sn12 202.8 fF,
+and 7.2 fF from sp11 to the gate line against 4.0 fF from sn11), and 125 fF
+of sp11's 166 fF and 142 fF of sn11's 173 fF couple to other taps' lines.
+
+The term at code 96 grows with the level difference between the outputs
+and is the cells' own. Schematic block runs with one change each, against
+39.9 ps:
+
+* outputs 0.2 V higher (loads fed from an ideal vdd + 0.2 V): 31.8 ps, so
+  the on switch's headroom gives about 8 ps;
+* switch-gate high level 0.15 V lower (output stages fed from an ideal
+  vdd - 0.15 V): 34.6 ps;
+* driver pull-down as strong as the pull-up (2.5 times the stage): 39.9 ps,
+  so the drivers' unequal edges give nothing (pattern spread 5.8 ps);
+* an ideal 100 pF on the gate line: 41.1 ps, so the gate line does not
+  carry it;
+* switches 0.2 um wide instead of 0.5 um: 27.2 ps.
+
+Only the switch width moves it much, which points at the switches' own
+channel charge, whose share to the drain follows the drain voltage, rather
+than at their headroom. The common-source dip is common to both edges and
+cancels at code 0 on the schematic.
+
+Three changes were made to the drawn array and the drivers, each measured
+with the edge bench at tt on the extracted array:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Worst tap at code 0 (still / against)
+     - Code 96
+     - Pattern spread
+   * - vss shields in the array, metal3 between the sp tracks and metal4
+       between the sn tracks over each sp track (revision e1b338d)
+     - 27.0 / 27.4 ps
+     - 95.0 ps
+     - 94.3 ps
+   * - Each driver's two output stages sized to their own line's extracted
+       capacitance (revision f2fc420)
+     - 21.2 / 27.9 ps
+     - 76.2 ps
+     - 49.5 ps
+   * - vss between the vertical trunks, the track shields carried out to the
+       trunks (revision 3a82598), then the drivers sized again to these lines
+       (revision e25cc6e)
+     - 24.7 / 26.0 ps, then 20.9 / 22.3 ps
+     - 77.8 ps, then 76.7 ps
+     - 3.23 ps, then 2.89 ps
+
+The track shields cut the coupling of sp11 to other taps' lines from 125 to
+38 fF but doubled each line's capacitance (sp11 360 fF, sn11 375 fF), so
+the drivers' edges slowed and the code-96 term grew. Sizing each output
+stage to its own line (0.0105 of a stage per fF of wiring and 1.5 fF of
+switch gate a unit, the latch following both stages) restored the edges.
+The 38 fF left ran along the trunks, which sat side by side at 0.6 um, and
+with vss between them the coupling of any line to other taps' lines is
+6.4 fF or less (sp11 406 fF, sn11 420 fF). All three changes are kept, and
+the pattern spread now meets its 3 ps row. The array grows from 141.4 um to
+169.4 um wide and its output capacitance stays at 767.5 fF at tt.
+
+Two block runs on the schematic array were not adopted. A driver pull-down
+as strong as the pull-up left the code-96 term at 39.9 ps. Switches 0.2 um
+wide cut it to 27.2 ps, but they change the unit, so they need the layout
+and the leak, pd and wake benches, which did not fit in this round.
+
+The asymmetry stays above its 3 ps row at every corner, so that row is
+open. Two parts are left. At code 0 every unit loses about 18 ps after its
+gate crossing (rise and fall of the gates differ by 3.3 ps at most), which the schematic
+does not show, so the drawn unit or output trees still differ between the
+two sides. At code 96 the cells add about 40 ps, which appear only when
+the outputs sit at different levels. A switching scheme that makes the number of
+transitions a period independent of the data would turn both into an
+offset, at the cost of a second switch pair and driver a tap, and it did
+not fit in this round.
+
+With all three changes (revision e25cc6e, extracted array, ``signoff sim``
+of each bench at each corner), the rows and the figures that must stay met
+read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Edge asymmetry
+     - 3 ps
+     - 76.7 ps
+     - 71.2 ps
+     - 81.1 ps
+   * - Pattern spread
+     - 3 ps
+     - 2.89 ps
+     - 2.92 ps
+     - 1.98 ps
+   * - Static INL (a static state)
+     - 0.15 unit
+     - 0.024
+     - 0.021
+     - 0.030
+   * - Stopband
+     - 40 dB
+     - 44.06 dB
+     - 44.08 dB
+     - 43.57 dB
+   * - Full-scale current
+     - 285 to 315 uA
+     - 306.05 uA
+     - 297.35 uA
+     - 309.15 uA
+   * - Common-source step
+     - 50 mV (budget)
+     - 135.3 mV
+     - 154.8 mV
+     - 113.5 mV
+   * - Array output capacitance
+     - 850 fF
+     - 767.5 fF
+     - 738.6 fF
+     - 779.1 fF
+
+The pd bench gives 1.796 uA at ff_hot (1.677 uA before the drivers grew)
+and the leak bench 0.063 uA. The wake bench at tt gives 0.452 us with ready
+34.6 ns after the output's last entry into the band, against 67.7 ns in
+the CI run of revision 869ba02; why the margin fell was not traced. The tap
+skew at the switch gates fell from 47.6 ps rms (revision 1dce4fd) to
+21.8 ps rms at tt. The pattern
+spread meets its row by less than 0.1 ps at ss_cold, and the planted fault
+that leaves out the metal4 shields raises it to 53.6 ps at tt.
