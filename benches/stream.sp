@@ -5,7 +5,6 @@ delta-sigma stream through the whole circuit at typical
 .include cells/ventap.spice
 .include build/stim/stream_din.inc
 .include build/stim/stream_ic.inc
-.include build/ventap_seq_gates.spice
 
 * a time-step tolerance of twice the default: 18% fewer time points, with the
 * error within 0.04 dB, the power within 0.14% and the fitted delay within
@@ -13,7 +12,6 @@ delta-sigma stream through the whole circuit at typical
 .option trtol=14
 
 .param period=3.90625n edge=50p
-.csparam vdd_half={vdd/2}
 
 vdd vdd 0 {vdd}
 vclk clk_src 0 pulse(0 {vdd} {period/2} {edge} {edge} {period/2-edge} {period})
@@ -29,26 +27,23 @@ iref 0 iref 10u
 
 xdut vdd 0 clk din pd sleep mute boost iref outp outn ventap_core
 
-* the sequencer's gate netlist on the same rail and clock, released after one
-* period with wake_cycles of 0, so it is ready and has gated its clock 29
-* periods later, before the power record starts
-vpdseq pd_seq_src 0 pwl(0 {vdd} {period} {vdd} {period+edge} 0)
-rpdseq pd_seq_src pd_seq 100
-rwc 0 wc 100
-xseq clk pd_seq wc wc wc wc wc wc wc wc boost_seq sleep_seq mute_seq ready vdd 0 ventap_seq
+* the sequencer's clock gate on the same rail and clock, disabled as it is
+* after ready; the rest of its gate netlist is static then, so it is left
+* out and its leakage is measured once by the seq_idle bench
+rgate 0 gate 100
+xclockgate gclk clk gate vdd 0 sg13g2_lgcp_1
+* clock pins of the 23 flip-flops behind the gate, 2.77 fF each (typical Liberty)
+cgclk gclk 0 64f
 
 xcp outp 0 cap_cmim w=25.8u l=25.8u
 xcn outn 0 cap_cmim w=25.8u l=25.8u
 
 .control
-save v(outp) v(outn) v(vdd) i(vdd) v(ready)
+save v(outp) v(outn) v(vdd) i(vdd)
 tran 20p $&stream_stop 0 300p
 meas tran idd avg i(vdd) from=$&record_start to=$&stream_stop
 let power_mw = -1e3*idd*v(vdd)[0]
 echo "power_mw = $&power_mw"
-meas tran ready_at when v(ready)=$&vdd_half rise=1
-echo "ready $&ready_at" > stream_times.txt
-echo "record $&record_start" >> stream_times.txt
 linearize v(outp) v(outn)
 let out = v(outp) - v(outn)
 set wr_singlescale

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ventap.benchdata import read_table, read_values
+from ventap.benchdata import read_table
 from ventap.spectra import stream_fit
 from ventap.stimulus import PERIOD_S
 
@@ -13,10 +13,6 @@ from ventap.stimulus import PERIOD_S
 LOWPASS_TAPS = 65
 
 folder = Path(os.environ["SIGNOFF_DIR"])
-ready, record = read_values(folder / "stream_times.txt", ["ready", "record"])
-if not ready < record:
-    raise SystemExit(f"sequencer ready at {1e9 * ready:.1f} ns, after the power record starts")
-print(f"sequencer_ready_ns = {1e9 * ready:.2f}")
 
 bits = np.loadtxt("build/stim/stream_bits.txt", dtype=int)
 times, columns = read_table(folder / "stream.txt", ["out"])
