@@ -2,7 +2,9 @@ tap currents of the drivers, array, bias and loads at static operating points
 * 25 states of 0.4 us: every tap at 0, then each tap alone at 1. Each state
 * is read at its end, four gate-line time constants after the switch edges
 * kick the line; states of 1 us read the same levels to within 2e-5 and the
-* same stopband to 0.01 dB (two seeds at tt), at 1.4 times the cost
+* same stopband to 0.01 dB (two seeds at tt), at 1.4 times the cost. A step
+* limit of 100 ns instead of 20 ns took 16% fewer iterations and moved the
+* stopband by 0.007 to 0.012 dB (seeds 1 to 3 at tt)
 
 .include cells/ventap.spice
 
@@ -125,7 +127,7 @@ xcn outn 0 cap_cmim w=25.8u l=25.8u
 
 .control
 save v(outp) v(outn)
-tran 1n $&stop 0 20n
+tran 1n $&stop 0 100n
 let step = v(outp) - v(outn)
 let read_at = state - 1n
 meas tran level find step at=$&read_at

@@ -270,10 +270,12 @@ wake-up path and its mode changes.
    * - R26
      - The stream bench left the sequencer out of active power.
      - medium
-     - The stream bench holds the sequencer's gate netlist on the same rail
-       and clock. It is released with wake_cycles of 0 and has gated its
-       clock before the power record starts, which the bench checks.
-     - ``stream`` bench (``power_mw``, ``sequencer_ready_ns``)
+     - The stream bench holds the sequencer's clock-gate cell on the same
+       rail and clock, disabled as it is after ready. The rest of the gate
+       netlist is static after ready and is not simulated there. Its
+       leakage, 0.038 uA at tt, was measured once with the ``seq_idle``
+       bench (design failures, "CI over its time aims").
+     - ``stream`` bench (``power_mw``), ``seq_idle`` bench
    * - R27
      - CI was over its aim before the extracted array and the model joined.
      - medium
