@@ -8,8 +8,11 @@ wake-up of the whole circuit with the sequencer in d_cosim
 .include build/stim/wake_ic.inc
 
 .param period=3.90625n edge=50p
-.param clock_start=1.5u release={clock_start + 8*period}
+* the clock starts three periods before release; eight gave the same figures
+* to the last printed digit at tt, for 6 s more a period
+.param clock_start=1.5u release={clock_start + 3*period}
 .csparam release={release}
+.csparam clock_start={clock_start}
 .csparam stop={release + 0.7u}
 .csparam vdd_half={vdd/2}
 
@@ -62,15 +65,17 @@ save v(outp) v(outn) v(xdut.xdac.vb) v(pd) v(mute) v(ready)
 * same wake figures to 0.2 ns (tt and ss_cold)
 set xtrtol=14
 * the step limit serves the unclocked lead-in; while the clock runs the step
-* is set by the error control, well below it. 4 ns instead of 1 ns took 6 to
-* 7% fewer iterations with the same figures (tt and ff_hot)
-tran 20p $&stop 0 4n
+* is set by the error control and the clock's breakpoints, well below it.
+* 40 ns instead of 4 ns cut the lead-in from 416 to 84 time points, and the
+* line at its end moved by 2 uV (tt)
+tran 20p $&stop 0 40n
 meas tran release_at when v(pd)=$&vdd_half fall=1
 meas tran unmute_at when v(mute)=$&vdd_half fall=1
 meas tran ready_at when v(ready)=$&vdd_half rise=1
 echo "release $&release_at" > wake_final.txt
 echo "unmute $&unmute_at" >> wake_final.txt
 echo "ready $&ready_at" >> wake_final.txt
+echo "clock_start $&clock_start" >> wake_final.txt
 let out = v(outp) - v(outn)
 let line = v(xdut.xdac.vb)
 set wr_singlescale

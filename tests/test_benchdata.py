@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from ventap.benchdata import (excursion, fell_back_to_transient_op, latch_faults,
+from ventap.benchdata import (drift_before, excursion, fell_back_to_transient_op, latch_faults,
                               moving_average, periodic_difference, read_point, read_table,
                               read_values, require_true_op,
                               settling_time, value_at)
@@ -155,3 +155,21 @@ def test_true_op_required(tmp_path):
         require_true_op(tmp_path)
     (tmp_path / "run.log").write_text("Note: Dynamic gmin stepping completed\n")
     require_true_op(tmp_path)
+
+
+def test_drift_before_an_exponential_approach():
+    times = np.linspace(0, 10, 1001)
+    rising = 1 - np.exp(-times)
+    # from 8 to 10 the approach moves by exp(-8) - exp(-10), read from the value at 10
+    expected = np.exp(-10) - np.exp(-8)
+    assert drift_before(times, rising, 10, 2) == pytest.approx(expected, rel=1e-3)
+    assert drift_before(times, -rising, 10, 2) == pytest.approx(-expected, rel=1e-3)
+    assert drift_before(times, rising, 10, 4) == pytest.approx(np.exp(-10) - np.exp(-6), rel=1e-3)
+
+
+def test_drift_before_needs_a_window_inside_the_waveform():
+    times = np.linspace(0, 10, 101)
+    with pytest.raises(ValueError):
+        drift_before(times, times, 1, 2)
+    with pytest.raises(ValueError):
+        drift_before(times, times, 5, 0)

@@ -169,6 +169,14 @@ def value_at(times, values, at):
     return float(np.interp(at, times, values))
 
 
+def drift_before(times, values, at, window):
+    """The largest deviation, with its sign, of values over the window that
+    ends at `at` from their value there."""
+    if not window > 0:
+        raise ValueError(f"window must be positive, got {window!r}")
+    return excursion(times, values, at - window, at, value_at(times, values, at))
+
+
 def excursion(times, values, start, stop, reference):
     """The largest deviation from reference between start and stop, with its sign."""
     inside = (times >= start) & (times <= stop)
