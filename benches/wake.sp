@@ -9,7 +9,7 @@ wake-up of the whole circuit with the sequencer in d_cosim
 
 .param period=3.90625n edge=50p
 * the clock starts three periods before release; eight gave the same figures
-* to the last printed digit at tt, for 6 s more a period
+* to the last printed digit at tt, at about 6 s of CPU a period
 .param clock_start=1.5u release={clock_start + 3*period}
 .csparam release={release}
 .csparam clock_start={clock_start}

@@ -495,3 +495,180 @@ load header, took 72.8 minutes and 213.1 minutes of CPU. The stream run took
 53.0 minutes and the wake runs 23.1 to 25.7 minutes each, so both aims are
 still missed, and the stream bench's gate netlist is the largest cost left.
 
+Run cost of the taps, stream and wake benches
+---------------------------------------------
+
+The clean-clone CI run of revision 259bc24 spent 195 minutes of simulation
+CPU, and pinned to two cores it took 119 minutes against CI's 120. The taps,
+stream and wake benches took 53, 53 and 73 of those CPU minutes. The runs
+below are ``signoff sim`` of revision 3b8e391 and its changes (extracted
+array), timed as user plus system CPU while up to three of them and other
+work shared the 8 cores. Pilots ran ngspice by hand on decks that signoff had
+written, with ``.option acct``.
+
+The stream bench held the sequencer's whole gate netlist, although after
+ready only its clock-gate cell switches. It now holds that cell alone
+(``sg13g2_lgcp_1`` as transistors on the clock, its enable held low as after
+ready, and the 23 flip-flop clock pins behind it as 64 fF). At tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stream bench
+     - CPU
+     - Power
+     - Error
+     - Gain
+     - Fitted delay
+   * - gate netlist
+     - 33.0 min
+     - 1.14434 mW
+     - -49.19 dB
+     - 2.4772 mV a unit
+     - -1.0510 ns
+   * - clock-gate cell
+     - 23.5 min
+     - 1.14434 mW
+     - -49.19 dB
+     - 2.4772 mV a unit
+     - -1.0563 ns
+
+The rest of the gate netlist was measured once with the ``seq_idle`` bench
+(``signoff sim benches/seq_idle.toml seq_idle --corner tt``), averaged over
+clock periods 40 to 72. The whole netlist, released with wake_cycles of 0 and
+ready at 115.8 ns, drew 2.980 uA, and the clock-gate cell alone, disabled,
+drew 2.942 uA. The idle netlist therefore leaks 0.038 uA (0.05 uW), which
+``power_mw`` no longer counts. The stream run's rail current fell by 0.005 uA
+of 953.6 uA.
+
+The taps bench reads 25 static states from one transient. Three static
+methods were tried on the decks of seeds 1 to 4 at tt, against the bench as
+it was:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Method
+     - Seed 1
+     - Seed 2
+     - Seed 3
+     - Seed 4
+     - CPU a seed
+   * - transient, states of 0.4 us, 20 ns step limit (before)
+     - 41.220 dB
+     - 41.013 dB
+     - 41.200 dB
+     - 40.967 dB
+     - 56 to 64 s
+   * - 25 operating points, ``alter`` between states
+     - 41.224 dB
+     - 41.019 dB
+     - 41.205 dB
+     - 40.970 dB
+     - 74 to 99 s
+   * - one operating point, odd taps at one, currents of the on switches
+     - 41.226 dB
+     - 41.057 dB
+     - 41.176 dB
+     - 41.020 dB
+     - 8 to 10 s
+   * - transient with a 100 ns step limit (now)
+     - 41.227 dB
+     - 41.021 dB
+     - 41.212 dB
+     -
+     - 55 to 69 s
+
+Every operating point is found from scratch. Its first Newton iteration meets
+a singular matrix at the noise node of an off switch, and dynamic gmin
+stepping then takes 231 iterations, so 25 of them cost more than the
+transient. A dc sweep of a select source, which starts each state from the
+last, fell back to gmin stepping at 20 of its 24 changes (147 s), because
+Newton's method met a singular matrix at a unit's common-source node. Moving
+q before qb, so that no driver latch passes through its fold, in sweep steps
+of a half and a quarter state, did the same (146 and 150 s), and with
+``rshunt`` of 1e12 ohm it took 306 s.
+
+One operating point reads the tap currents through ``@...[ids]`` of each
+tap's on switches, found by their gates in the netlist. With odd taps at one
+and even taps at zero, each side carries 96 units and both outputs sit near
+0.95 V. In each tap-alone state that tap's output sits at 1.08 to 1.19 V,
+and the unit currents differ by up to 0.2% between the two levels, so the
+stopband moved by up to 0.05 dB. With every tap at zero, and the outputs at
+0.70 V, seed 1 read 41.185 dB. Neither holds the figure to 0.02 dB, so the
+bench stays a transient and takes the 100 ns step limit, which took 16% fewer
+iterations (3,167 to 3,260 against 3,849). The 30 seeds will still take about
+45 CPU minutes, against an aim of 10.
+
+The wake bench spends little of its time in the lead-in. Runs of its deck
+stopped at the clock's start and 1 ns after release (tt) took 44.5 s and
+92.6 s, so the 1.5 us lead-in with parsing and the operating point costs
+about 45 s, the 8 clocked periods before release about 48 s, and the 0.7 us
+after release the other 90% or more of a run, at about 6 s a clock period.
+The lead-in cannot be much shorter. At tt the line is still 0.27 mV under its
+value at 1.5 us after 1.0 us, which by the units' subthreshold slope is about
+0.8% of their current, more than the output's 0.5% band. Two cuts were kept. A step limit of 40 ns instead of 4 ns
+takes the lead-in from 416 to 84 time points (44.5 to 28.6 s in the run
+stopped at the clock's start), and the line at its end moves by 2 uV. The
+clock now starts three periods before release instead of eight. The post
+script fails when the line moves more than 50 uV in the 200 ns before the
+clock starts (``lead_in_drift_uv``). A first form of that check, which ended
+its window at release, also caught the clock's first edges, which move the
+line by about 0.24 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wake bench
+     - CPU
+     - time_us
+     - ready_margin_ns
+     - line_settled_us
+     - lead_in_drift_uv
+   * - tt, before
+     - 17.3 min
+     - 0.4187
+     - 67.68
+     - 0.4260
+     - -22.98
+   * - tt, after
+     - 15.9 min
+     - 0.4187
+     - 67.68
+     - 0.4260
+     - -17.57
+   * - ss_cold, after
+     - 16.8 min
+     - 0.4119
+     - 74.46
+     - 0.3942
+     - -4.53
+
+unmute_us, ready_us and final_mv are the same before and after at tt
+(0.3926 us, 0.4863 us, -477.367 mV). The ss_cold figures match the clean-clone
+CI run's (0.412 us, 74.5 ns, 0.394 us). The post script of these three runs
+still held the first form of the check, so their figures come from the final
+post script run again on their waveforms, with the clock's start (1.5 us)
+added to their ``wake_final.txt`` by hand.
+
+With these changes the three benches cost, in the same conditions:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Before
+     - After
+   * - ``taps``, tt, 30 seeds
+     - 28 min (four seeds took 225 s)
+     - about 24 min (16% fewer iterations)
+   * - ``stream``, tt
+     - 33.0 min
+     - 23.5 min
+   * - ``wake``, one corner (tt)
+     - 17.3 min
+     - 15.9 min
+
+Scaled to the clean-clone CI run, whose runs took 1.3 to 1.8 times as long
+while sharing the cores, the simulation CPU of CI falls from about 195 to
+about 165 minutes, still above the aim of 120.

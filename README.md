@@ -32,7 +32,10 @@ Three later revisions change code. a829bf7 moves the operating-point check of th
 post scripts into one function, and both scripts read that run's folders again with the same
 figures. caf4c61 returns the pd bench to KLU, which gives the same figures (see Run time).
 9bc4506 drops columns that the leak bench wrote and its post script never read, and `signoff
-sim` of it at ff_hot gives the same figures. The rest are documents and the open list.
+sim` of it at ff_hot gives the same figures. The rest are documents and the open list. The later
+changes to the stream, wake and taps benches (see Run time) give the same stream and wake
+figures at tt with `signoff sim`, the wake figures above at ss_cold to their printed digits,
+and move the taps figure by 0.007 to 0.012 dB on seeds 1 to 3.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
@@ -240,8 +243,10 @@ run over the CI's two hours"). Every bench now runs with KLU. Because of the cos
 period the stream bench plays 180 periods, not the 512 of the plan, with its fs/32 low-pass
 shortened to 65 taps to fit, and the impulse bench runs one copy of the circuit: an isolated
 0 in an all-ones stream, read over 28 periods after it and zero-padded to 48. The stream bench
-holds the sequencer's gate netlist on the same rail and clock, released with wake_cycles of 0,
-so its gated clock counts in the power from period 40 on.
+holds the sequencer's clock-gate cell on the same rail and clock, disabled as it is after
+ready, so that its power counts. The rest of the sequencer's gate netlist is static after
+ready and leaks 0.038 uA at tt (the `seq_idle` bench, run once), which the stream power leaves
+out.
 
 With the extracted array (1,260 devices and 6,187 capacitors where the schematic had 768
 active devices) and the kick replica, runs cost more than on the first landing. The times
@@ -280,6 +285,22 @@ figures to the last printed digit and ended in SIGNOFF OPEN with exit 0, in 74.6
 217.5 minutes of CPU. Its pd run took 2.0 minutes and the planted faults 4.7 minutes, but the
 taps, impulse, wake and stream runs each took 4 to 20% longer than in the first run, so the
 spread from run to run on this machine is of that order.
+
+Three benches were then made cheaper and measured with `signoff sim`, at most three runs at
+once while other work shared the cores (design failures, "Run cost of the taps, stream and
+wake benches"). The stream bench holds only the sequencer's clock-gate cell, the wake bench
+takes a 40 ns step limit in its lead-in and starts the clock three periods before release,
+and the taps bench takes a 100 ns step limit:
+
+| Run | Before | After |
+|---|---|---|
+| `stream`, tt | 33.0 min | 23.5 min |
+| `wake`, tt | 17.3 min | 15.9 min |
+| `taps`, tt, 30 seeds | 28 min (four seeds took 225 s) | about 24 min (16% fewer iterations) |
+
+Scaled to the clean-clone CI run this is about 165 minutes of simulation CPU, against an aim
+of 120. No cheaper static method for the tap currents held the figure to 0.02 dB, and the
+wake bench spends 90% or more of its time after release, at about 6 s of CPU a clock period.
 
 ## Repository
 
