@@ -597,8 +597,11 @@ and the unit currents differ by up to 0.2% between the two levels, so the
 stopband moved by up to 0.05 dB. With every tap at zero, and the outputs at
 0.70 V, seed 1 read 41.185 dB. Neither holds the figure to 0.02 dB, so the
 bench stays a transient and takes the 100 ns step limit, which took 16% fewer
-iterations (3,167 to 3,260 against 3,849). The 30 seeds will still take about
-45 CPU minutes, against an aim of 10.
+iterations (3,167 to 3,260 against 3,849). CPU time moves with the load of the
+machine more than that: ``signoff sim`` of seeds 1 to 3 with the new limit
+took 209 s while a wake run and other work shared the cores, against 225 s
+for four seeds before. In the clean-clone CI run the 30 seeds would still
+take about 45 CPU minutes, against an aim of 10.
 
 The wake bench spends little of its time in the lead-in. Runs of its deck
 stopped at the clock's start and 1 ns after release (tt) took 44.5 s and
@@ -649,7 +652,8 @@ unmute_us, ready_us and final_mv are the same before and after at tt
 CI run's (0.412 us, 74.5 ns, 0.394 us). The post script of these three runs
 still held the first form of the check, so their figures come from the final
 post script run again on their waveforms, with the clock's start (1.5 us)
-added to their ``wake_final.txt`` by hand.
+added to their ``wake_final.txt`` by hand. A run of the final deck and post
+script at tt then gave the same figures and -17.57 uV in 956 s of CPU.
 
 With these changes the three benches cost, in the same conditions:
 

@@ -296,7 +296,7 @@ and the taps bench takes a 100 ns step limit:
 |---|---|---|
 | `stream`, tt | 33.0 min | 23.5 min |
 | `wake`, tt | 17.3 min | 15.9 min |
-| `taps`, tt, 30 seeds | 28 min (four seeds took 225 s) | about 24 min (16% fewer iterations) |
+| `taps`, tt, 30 seeds | 28 min (four seeds took 225 s) | about 24 min, estimated from 16% fewer iterations |
 
 Scaled to the clean-clone CI run this is about 165 minutes of simulation CPU, against an aim
 of 120. No cheaper static method for the tap currents held the figure to 0.02 dB, and the
