@@ -1,14 +1,18 @@
 tap currents of the drivers, array, bias and loads at static operating points
-* 25 states of 0.4 us: every tap at 0, then each tap alone at 1. Each state
-* is read at its end, four gate-line time constants after the switch edges
-* kick the line; states of 1 us read the same levels to within 2e-5 and the
-* same stopband to 0.01 dB (two seeds at tt), at 1.4 times the cost. A step
-* limit of 100 ns instead of 20 ns took 16% fewer iterations and moved the
-* stopband by 0.007 to 0.012 dB (seeds 1 to 3 at tt)
+* 25 states of 4 us: every tap at 0, then each tap alone at 1, each read at
+* its end, about 40 gate-line time constants after the switch edges kick the
+* line. Only the settled end of a state is read, so the truncation error
+* tolerance is loosened to 100 and the step limit is the state itself, which
+* lets the step grow fast after each edge. Against states of 0.4 us with a
+* 100 ns step limit this moved the stopband by 0.003 to 0.006 dB and took 57%
+* of the CPU (seeds 1 to 4 at tt). trtol=100 with 10 ns edges stopped on a
+* timestep too small, so the post script checks that the run reached its stop
 
 .include cells/ventap.spice
 
-.param state=0.4u edge=1n
+.option trtol=100
+
+.param state=4u edge=1n
 .csparam state={state}
 .csparam stop={25*state}
 
@@ -127,7 +131,7 @@ xcn outn 0 cap_cmim w=25.8u l=25.8u
 
 .control
 save v(outp) v(outn)
-tran 1n $&stop 0 100n
+tran 1u $&stop 0 $&state
 let step = v(outp) - v(outn)
 let read_at = state - 1n
 meas tran level find step at=$&read_at
@@ -137,5 +141,10 @@ foreach tap 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23
   meas tran level find step at=$&read_at
   echo "tap$tap $&level" >> taps.txt
 end
+
+* a transient that stops early leaves the last measure's value behind
+let reached = time[length(time) - 1]
+echo "reached $&reached" >> taps.txt
+echo "stop $&stop" >> taps.txt
 .endc
 .end

@@ -4,11 +4,13 @@ import os
 from pathlib import Path
 
 from ventap import TAPS
-from ventap.benchdata import read_values
+from ventap.benchdata import read_values, require_reached
 from ventap.spectra import tap_differences, taps_stopband_db
 
 names = ["zeros"] + [f"tap{tap}" for tap in range(TAPS)]
-points = read_values(Path(os.environ["SIGNOFF_DIR"]) / "taps.txt", names)
+path = Path(os.environ["SIGNOFF_DIR"]) / "taps.txt"
+points = read_values(path, names)
+require_reached(*read_values(path, ["reached", "stop"]))
 
 # outp - outn falls as a tap's units move to outp
 currents = -tap_differences(points)

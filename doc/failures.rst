@@ -863,3 +863,90 @@ With these changes the three benches cost, in the same conditions:
 Scaled to the clean-clone CI run, whose runs took 1.3 to 1.8 times as long
 while sharing the cores, the simulation CPU of CI falls from about 195 to
 about 165 minutes, still above the aim of 120.
+
+Run cost of the taps bench, second pass
+---------------------------------------
+
+The taps bench now holds each static state for 4 us instead of 0.4 us, with a
+step limit of one state and ``.option trtol=100``. Only the end of each state
+is read, when the gate line has settled for about 40 of its time constants, so
+the truncation error of the steps after an edge does not reach the reading.
+The looser tolerance lets the step double from the edge to the state's end
+with few rejected points. The post script fails when the transient stopped
+before its stop time (``reached`` and ``stop`` in ``taps.txt``), because a
+measure after an aborted transient keeps its last value.
+
+The methods below ran on the decks of seeds 1 to 4 at tt (``signoff sim
+signoff/ventap.toml taps --corner tt --samples 4 -j 2``, whose samples 1 to 4
+run ``.option seed=1`` to ``seed=4``) with the present array, or by hand on the
+deck of seed 1 with ``.option acct``. CPU is user time while other benches
+loaded the 8 cores. The levels are operating points, so they are the same on
+the schematic and the extracted array.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Method
+     - Seed 1
+     - Seed 2
+     - Seed 3
+     - Seed 4
+     - CPU a seed
+   * - 0.4 us states, 1 ns edges, 100 ns step limit (before)
+     - 41.2215 dB
+     - 41.0143 dB
+     - 41.2034 dB
+     - 40.9641 dB
+     - 73 s (84 s by hand)
+   * - 0.4 us states, 20 ns edges
+     - 41.2198 dB
+     -
+     -
+     -
+     - 160 s
+   * - 4 us states, step limit 4 us
+     - 41.2259 dB
+     -
+     -
+     -
+     - 67 s
+   * - 4 us states, step limit 4 us, trtol of 100 (now)
+     - 41.2244 dB
+     - 41.0175 dB
+     - 41.2066 dB
+     - 40.9705 dB
+     - 41.5 s
+   * - as now, trtol of 1000
+     - 41.2260 dB
+     -
+     -
+     -
+     - 41 s
+   * - as now, 10 ns edges
+     - stopped at 20 us
+     -
+     -
+     -
+     -
+   * - 25 operating points, ``alter``, ``rshunt`` of 1e12 ohm
+     - 41.2232 dB
+     -
+     -
+     -
+     - 137 s
+
+Slower edges doubled the cost, because the drivers' latches then switch over
+many small steps. A trtol of 1000 saved 10% of the iterations against 100 but
+no CPU in that run, and was not kept. The run with 10 ns edges and a trtol of
+100 stopped with a timestep too small at 20 us, so edges stay at 1 ns.
+``rshunt`` did not spare the operating points their gmin stepping, and one of
+them met a singular matrix at an internal node of a load resistor.
+
+The run of seed 1 now takes 2,180 Newton iterations, 320 of them in the
+initial operating point, against about 3,200 before, over 608 time points
+(24 a state, 32 rejected). Parsing and subcircuit expansion take about 8 s
+and the initial operating point about 5 s, so the transient is now less than
+two thirds of a run. Scaled from the same load, 30 seeds take about 16 CPU
+minutes on an idle machine, against 28 before, and miss the aim of 10. The
+reading at 4 us is closer to the operating points (41.2232 dB on seed 1, within
+3e-5 of the largest tap for every tap) than the reading at 0.4 us (1.8e-4).

@@ -3,7 +3,7 @@ import pytest
 
 from ventap.benchdata import (drift_before, excursion, fell_back_to_transient_op, latch_faults,
                               moving_average, periodic_difference, read_point, read_table,
-                              read_values, require_true_op,
+                              read_values, require_reached, require_true_op,
                               settling_time, value_at)
 
 
@@ -173,3 +173,20 @@ def test_drift_before_needs_a_window_inside_the_waveform():
         drift_before(times, times, 1, 2)
     with pytest.raises(ValueError):
         drift_before(times, times, 5, 0)
+
+
+def test_require_reached_passes_a_full_run():
+    require_reached(1e-4, 1e-4)
+    require_reached(1.000001e-4, 1e-4)
+
+
+@pytest.mark.parametrize("reached, stop", [(5e-5, 1e-4), (2.0003e-5, 1e-4), (9.99e-5, 1e-4)])
+def test_require_reached_stops_an_aborted_run(reached, stop):
+    with pytest.raises(ValueError, match="stopped at"):
+        require_reached(reached, stop)
+
+
+@pytest.mark.parametrize("reached, stop", [(float("nan"), 1e-4), (1e-4, float("inf")), (1e-4, 0.0), (1e-4, -1e-4)])
+def test_require_reached_rejects_garbled(reached, stop):
+    with pytest.raises(ValueError, match="cannot compare"):
+        require_reached(reached, stop)

@@ -149,6 +149,16 @@ def require_true_op(folder):
         raise SystemExit("the operating point fell back to a transient one, so the state is not defined")
 
 
+def require_reached(reached, stop):
+    """Stop unless a transient ran to its stop time. A measure after an
+    aborted transient fails and keeps its last value, so values read from
+    such a run are not those of their states."""
+    if not np.isfinite(reached) or not np.isfinite(stop) or stop <= 0:
+        raise ValueError(f"cannot compare a transient end of {reached} with its stop {stop}")
+    if reached < stop * (1 - 1e-5):
+        raise ValueError(f"the transient stopped at {reached:.6e} s, before {stop:.6e} s")
+
+
 def periodic_difference(times, values, start, period, count, step):
     """values from start over count periods, less the period just before
     start repeated, on a uniform grid of `step`. For a circuit in a periodic
