@@ -10,24 +10,24 @@ array leakage in power-down, drivers, bias, array and loads without the delay li
 
 * the drivers, bias and array of ventap_dac, with the loads left outside
 .subckt leak_core vdd vss q qb mute sleep pd boost iref outp outn
-xdrv3 vdd vss q qb mute sleep sp3 sn3 ventap_driver units=1 linep=42 linen=42
-xdrv4 vdd vss q qb mute sleep sp4 sn4 ventap_driver units=2 linep=77 linen=74
-xdrv5 vdd vss q qb mute sleep sp5 sn5 ventap_driver units=4 linep=92 linen=126
-xdrv6 vdd vss q qb mute sleep sp6 sn6 ventap_driver units=7 linep=173 linen=219
-xdrv7 vdd vss q qb mute sleep sp7 sn7 ventap_driver units=10 linep=178 linen=200
-xdrv8 vdd vss q qb mute sleep sp8 sn8 ventap_driver units=14 linep=276 linen=302
-xdrv9 vdd vss q qb mute sleep sp9 sn9 ventap_driver units=17 linep=275 linen=265
-xdrv10 vdd vss q qb mute sleep sp10 sn10 ventap_driver units=20 linep=473 linen=475
-xdrv11 vdd vss q qb mute sleep sp11 sn11 ventap_driver units=21 linep=406 linen=420
-xdrv12 vdd vss q qb mute sleep sp12 sn12 ventap_driver units=21 linep=469 linen=494
-xdrv13 vdd vss q qb mute sleep sp13 sn13 ventap_driver units=20 linep=298 linen=325
-xdrv14 vdd vss q qb mute sleep sp14 sn14 ventap_driver units=17 linep=243 linen=279
-xdrv15 vdd vss q qb mute sleep sp15 sn15 ventap_driver units=14 linep=215 linen=242
-xdrv16 vdd vss q qb mute sleep sp16 sn16 ventap_driver units=10 linep=252 linen=243
-xdrv17 vdd vss q qb mute sleep sp17 sn17 ventap_driver units=7 linep=218 linen=173
-xdrv18 vdd vss q qb mute sleep sp18 sn18 ventap_driver units=4 linep=128 linen=98
-xdrv19 vdd vss q qb mute sleep sp19 sn19 ventap_driver units=2 linep=78 linen=65
-xdrv20 vdd vss q qb mute sleep sp20 sn20 ventap_driver units=1 linep=42 linen=43
+xdrv3 vdd vss q qb mute sleep sp3 sn3 ventap_driver units=1
+xdrv4 vdd vss q qb mute sleep sp4 sn4 ventap_driver units=2
+xdrv5 vdd vss q qb mute sleep sp5 sn5 ventap_driver units=4
+xdrv6 vdd vss q qb mute sleep sp6 sn6 ventap_driver units=7
+xdrv7 vdd vss q qb mute sleep sp7 sn7 ventap_driver units=10
+xdrv8 vdd vss q qb mute sleep sp8 sn8 ventap_driver units=14
+xdrv9 vdd vss q qb mute sleep sp9 sn9 ventap_driver units=17
+xdrv10 vdd vss q qb mute sleep sp10 sn10 ventap_driver units=20
+xdrv11 vdd vss q qb mute sleep sp11 sn11 ventap_driver units=21
+xdrv12 vdd vss q qb mute sleep sp12 sn12 ventap_driver units=21
+xdrv13 vdd vss q qb mute sleep sp13 sn13 ventap_driver units=20
+xdrv14 vdd vss q qb mute sleep sp14 sn14 ventap_driver units=17
+xdrv15 vdd vss q qb mute sleep sp15 sn15 ventap_driver units=14
+xdrv16 vdd vss q qb mute sleep sp16 sn16 ventap_driver units=10
+xdrv17 vdd vss q qb mute sleep sp17 sn17 ventap_driver units=7
+xdrv18 vdd vss q qb mute sleep sp18 sn18 ventap_driver units=4
+xdrv19 vdd vss q qb mute sleep sp19 sn19 ventap_driver units=2
+xdrv20 vdd vss q qb mute sleep sp20 sn20 ventap_driver units=1
 
 xarray vss vb
 + vss vss vss sp3 sp4 sp5 sp6 sp7 sp8 sp9 sp10 sp11 sp12 sp13 sp14 sp15 sp16 sp17 sp18 sp19 sp20 vss vss vss

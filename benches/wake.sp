@@ -10,7 +10,9 @@ wake-up of the whole circuit with the sequencer in d_cosim
 .param period=3.90625n edge=50p
 * the clock starts three periods before release; eight gave the same figures
 * to the last printed digit at tt, at about 6 s of CPU a period
-.param clock_start=1.5u release={clock_start + 3*period}
+* the lead-in is 2 us because at ff_hot the line still rose 74 uV in the
+* last 200 ns of a 1.5 us one, settling with about 160 ns
+.param clock_start=2u release={clock_start + 3*period}
 .csparam release={release}
 .csparam clock_start={clock_start}
 .csparam stop={release + 0.7u}

@@ -6,27 +6,25 @@
 + qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 qb13 qb14 qb15 qb16 qb17 qb18 qb19 qb20 qb21 qb22 qb23
 + mute sleep pd boost iref outp outn
 
-* one driver a tap of non-zero weight, units = tap weight; linep and linen
-* are each line's wiring in fF from the extraction of the shielded array
-* (revision 3a82598), to which the driver sizes its two output stages
-xdrv3 vdd vss q3 qb3 mute sleep sp3 sn3 ventap_driver units=1 linep=42 linen=42
-xdrv4 vdd vss q4 qb4 mute sleep sp4 sn4 ventap_driver units=2 linep=77 linen=74
-xdrv5 vdd vss q5 qb5 mute sleep sp5 sn5 ventap_driver units=4 linep=92 linen=126
-xdrv6 vdd vss q6 qb6 mute sleep sp6 sn6 ventap_driver units=7 linep=173 linen=219
-xdrv7 vdd vss q7 qb7 mute sleep sp7 sn7 ventap_driver units=10 linep=178 linen=200
-xdrv8 vdd vss q8 qb8 mute sleep sp8 sn8 ventap_driver units=14 linep=276 linen=302
-xdrv9 vdd vss q9 qb9 mute sleep sp9 sn9 ventap_driver units=17 linep=275 linen=265
-xdrv10 vdd vss q10 qb10 mute sleep sp10 sn10 ventap_driver units=20 linep=473 linen=475
-xdrv11 vdd vss q11 qb11 mute sleep sp11 sn11 ventap_driver units=21 linep=406 linen=420
-xdrv12 vdd vss q12 qb12 mute sleep sp12 sn12 ventap_driver units=21 linep=469 linen=494
-xdrv13 vdd vss q13 qb13 mute sleep sp13 sn13 ventap_driver units=20 linep=298 linen=325
-xdrv14 vdd vss q14 qb14 mute sleep sp14 sn14 ventap_driver units=17 linep=243 linen=279
-xdrv15 vdd vss q15 qb15 mute sleep sp15 sn15 ventap_driver units=14 linep=215 linen=242
-xdrv16 vdd vss q16 qb16 mute sleep sp16 sn16 ventap_driver units=10 linep=252 linen=243
-xdrv17 vdd vss q17 qb17 mute sleep sp17 sn17 ventap_driver units=7 linep=218 linen=173
-xdrv18 vdd vss q18 qb18 mute sleep sp18 sn18 ventap_driver units=4 linep=128 linen=98
-xdrv19 vdd vss q19 qb19 mute sleep sp19 sn19 ventap_driver units=2 linep=78 linen=65
-xdrv20 vdd vss q20 qb20 mute sleep sp20 sn20 ventap_driver units=1 linep=42 linen=43
+* one driver a tap of non-zero weight, units = tap weight
+xdrv3 vdd vss q3 qb3 mute sleep sp3 sn3 ventap_driver units=1
+xdrv4 vdd vss q4 qb4 mute sleep sp4 sn4 ventap_driver units=2
+xdrv5 vdd vss q5 qb5 mute sleep sp5 sn5 ventap_driver units=4
+xdrv6 vdd vss q6 qb6 mute sleep sp6 sn6 ventap_driver units=7
+xdrv7 vdd vss q7 qb7 mute sleep sp7 sn7 ventap_driver units=10
+xdrv8 vdd vss q8 qb8 mute sleep sp8 sn8 ventap_driver units=14
+xdrv9 vdd vss q9 qb9 mute sleep sp9 sn9 ventap_driver units=17
+xdrv10 vdd vss q10 qb10 mute sleep sp10 sn10 ventap_driver units=20
+xdrv11 vdd vss q11 qb11 mute sleep sp11 sn11 ventap_driver units=21
+xdrv12 vdd vss q12 qb12 mute sleep sp12 sn12 ventap_driver units=21
+xdrv13 vdd vss q13 qb13 mute sleep sp13 sn13 ventap_driver units=20
+xdrv14 vdd vss q14 qb14 mute sleep sp14 sn14 ventap_driver units=17
+xdrv15 vdd vss q15 qb15 mute sleep sp15 sn15 ventap_driver units=14
+xdrv16 vdd vss q16 qb16 mute sleep sp16 sn16 ventap_driver units=10
+xdrv17 vdd vss q17 qb17 mute sleep sp17 sn17 ventap_driver units=7
+xdrv18 vdd vss q18 qb18 mute sleep sp18 sn18 ventap_driver units=4
+xdrv19 vdd vss q19 qb19 mute sleep sp19 sn19 ventap_driver units=2
+xdrv20 vdd vss q20 qb20 mute sleep sp20 sn20 ventap_driver units=1
 
 * taps 0 to 2 and 21 to 23 carry no units, so their lines are tied off
 xarray vss vb

@@ -1,10 +1,8 @@
-.subckt ventap_driver vdd vss q qb mute pd sp sn units=1 linep=100 linen=100
+.subckt ventap_driver vdd vss q qb mute pd sp sn units=1
 
-* each output stage is sized to its own line, the drawn wiring (linep, linen
-* in fF) and about 1.5 fF of switch gate a unit, and the latch to both stages
-.param stagep={0.0105*(linep+1.5*units)}
-.param stagen={0.0105*(linen+1.5*units)}
-.param latch={0.32*(stagep+stagen)}
+* both stages grow with the tap's load (units switch gates and wire), with a fixed share for the trunk
+.param latch={0.05*(units+3)}
+.param stage={0.08*(units+2.6)}
 
 * power-down complement
 xnpdb pdb pd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ static, minimum size
@@ -45,18 +43,18 @@ xpholdb b pdb vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u p
 * output nor gates, switch gates cross high
 * strong pull-up and weak pull-down so that the rising gate leads, header wider than the pull-up against droop
 * headers at l=0.2u, stacked with the off pull-up in power-down, to limit leakage
-xpheadp headp pd vdd vdd sg13_lv_pmos w={5.5*stagep*1u} l=0.2u
-+ as={5.5*stagep*0.3p} ad={5.5*stagep*0.3p} ps={2*(5.5*stagep+0.3)*1u} pd={2*(5.5*stagep+0.3)*1u}
-xpsp sp a headp vdd sg13_lv_pmos w={3*stagep*1u} l=0.13u $ rise of about 190 ps at tt into the tap load
-+ as={3*stagep*0.3p} ad={3*stagep*0.3p} ps={2*(3*stagep+0.3)*1u} pd={2*(3*stagep+0.3)*1u}
-xnsp sp a vss vss sg13_lv_nmos w={stagep*1u} l=0.13u $ slower fall keeps the crossing high
-+ as={stagep*0.3p} ad={stagep*0.3p} ps={2*(stagep+0.3)*1u} pd={2*(stagep+0.3)*1u}
+xpheadp headp pd vdd vdd sg13_lv_pmos w={5.5*stage*1u} l=0.2u
++ as={5.5*stage*0.3p} ad={5.5*stage*0.3p} ps={2*(5.5*stage+0.3)*1u} pd={2*(5.5*stage+0.3)*1u}
+xpsp sp a headp vdd sg13_lv_pmos w={3*stage*1u} l=0.13u $ rise of about 190 ps at tt into the tap load
++ as={3*stage*0.3p} ad={3*stage*0.3p} ps={2*(3*stage+0.3)*1u} pd={2*(3*stage+0.3)*1u}
+xnsp sp a vss vss sg13_lv_nmos w={stage*1u} l=0.13u $ slower fall keeps the crossing high
++ as={stage*0.3p} ad={stage*0.3p} ps={2*(stage+0.3)*1u} pd={2*(stage+0.3)*1u}
 xnpdp sp pd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ only holds the gate low in power-down
-xpheadn headn pd vdd vdd sg13_lv_pmos w={5.5*stagen*1u} l=0.2u
-+ as={5.5*stagen*0.3p} ad={5.5*stagen*0.3p} ps={2*(5.5*stagen+0.3)*1u} pd={2*(5.5*stagen+0.3)*1u}
-xpsn sn b headn vdd sg13_lv_pmos w={3*stagen*1u} l=0.13u
-+ as={3*stagen*0.3p} ad={3*stagen*0.3p} ps={2*(3*stagen+0.3)*1u} pd={2*(3*stagen+0.3)*1u}
-xnsn sn b vss vss sg13_lv_nmos w={stagen*1u} l=0.13u
-+ as={stagen*0.3p} ad={stagen*0.3p} ps={2*(stagen+0.3)*1u} pd={2*(stagen+0.3)*1u}
+xpheadn headn pd vdd vdd sg13_lv_pmos w={5.5*stage*1u} l=0.2u
++ as={5.5*stage*0.3p} ad={5.5*stage*0.3p} ps={2*(5.5*stage+0.3)*1u} pd={2*(5.5*stage+0.3)*1u}
+xpsn sn b headn vdd sg13_lv_pmos w={3*stage*1u} l=0.13u
++ as={3*stage*0.3p} ad={3*stage*0.3p} ps={2*(3*stage+0.3)*1u} pd={2*(3*stage+0.3)*1u}
+xnsn sn b vss vss sg13_lv_nmos w={stage*1u} l=0.13u
++ as={stage*0.3p} ad={stage*0.3p} ps={2*(stage+0.3)*1u} pd={2*(stage+0.3)*1u}
 xnpdn sn pd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ only holds the gate low in power-down
 .ends ventap_driver

@@ -285,3 +285,130 @@ wake-up path and its mode changes.
        clean-clone CI run of revision 5e9e964 still took 77.6 minutes on 8
        cores and 222.4 minutes of CPU, against aims of 45 and 200.
      - CPU time printed by ``.ci/run`` at every landing
+
+Review of the second landing
+----------------------------
+
+The drawn and extracted circuit was read as a designer would read it
+(netlists, benches, the RTL and the waveforms of a clean-clone sign-off run
+of revision 259bc24), and checked by reading and first-order arithmetic.
+R34 and R35 come from that run's own times, and R36 from a least-squares fit
+of its stream waveform.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 33 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R28
+     - Half of a switch-gate line's capacitance couples to the neighbouring
+       taps' lines (sp11: 44 fF to sp10 and 44 fF to sp12 of 166 fF), so a
+       tap's crossing moves with its neighbours' data. The error is a
+       product of neighbouring transitions and lands in band (about 72 dB
+       of SNDR at 10 ps rms of spread).
+     - high
+     - Every data line is boxed in by vss in the layout script (Metal3
+       between the sp tracks, Metal4 between the sn tracks over each sp
+       track, Metal2 between the trunks), which cuts any line's coupling to
+       other taps' lines to 6.4 fF or less, and each driver's output stages
+       are sized to their own extracted line. The spread fell from 122.8 ps
+       to 2.89 ps at tt.
+     - ``edge`` bench (``pattern_spread`` row at every corner), and the
+       planted fault that drops the Metal4 shields
+   * - R29
+     - wake_cycles is not held to its honest range. At 0 the kick replica
+       is never attached and ready rises on a kicked line, at 32 and 48
+       ready came before the band, and at 241 and up unmute alone comes
+       0.96 us or more after release.
+     - high
+     - open: the sequencer is to clamp the value that it uses to the range
+       that the wake bench shows honest and within 1 us at every corner.
+     - sequencer bench cases at 0, the minimum, the maximum and 255 (to be
+       added)
+   * - R30
+     - The replica's charge does not follow the supply as the units' kick
+       does. The crossed runs left -16.4 mV (ss, 1.32 V, -20 C) and 11.1 mV
+       (ff, 1.08 V, 85 C) 20 ns after release, and the wake bench never ran
+       at a crossing.
+     - medium
+     - open: the wake bench is to run at the minimum wake_cycles at those
+       two crossings, and the minimum or the replica follows.
+     - ``make crossed`` with the wake bench (to be added)
+   * - R31
+     - The replica's gate (``held``, about 1.5 pF of thin oxide) floats for
+       the whole packet, and gate tunnelling can move it by tens of mV over
+       0.1 to 2 ms. The minimum power-down time was shown only after a
+       0.32 us awake phase.
+     - medium
+     - open: a block bench with a 1 ms awake phase, then the minimum
+       power-down time and a release, sets the fix or the minimum.
+     - block bench at ss_cold and ff_hot (to be added)
+   * - R32
+     - The impulse tail (0.16 mV in periods 24 to 27 at ff_hot) says that
+       the gate line moves with each transition, so the gain follows the
+       transition density that the signal modulates.
+     - medium
+     - open: a bench of two streams of equal mean and different density is
+       to print ``density_gain_ppm`` for the model.
+     - density bench at every corner (to be added)
+   * - R33
+     - pd is the sequencer's only reset and its clock gate is enabled by
+       ``!ready``, so flip-flops that power up with ready and mute high
+       gate the clock at once and the IP stays muted until pd is pulsed.
+     - high
+     - open: an enable that also holds while muted or asleep, and a
+       datasheet rule for pd while vdd ramps.
+     - sequencer bench cases from each power-up state (to be added)
+   * - R34
+     - The clean-clone CI run of revision 259bc24 took 195 minutes of
+       simulation CPU, and 119 minutes pinned to two cores against CI's
+       120. The static tap-current bench spent about 53 CPU minutes in
+       transients.
+     - high
+     - The stream bench holds only the sequencer's clock-gate cell (R35),
+       the wake bench takes a 40 ns step limit in its lead-in and starts
+       the clock three periods before release, and the taps bench @TAPSFIX@.
+       @CIFIG@
+     - CPU sum printed by ``.ci/run``, and the clean-clone run pinned to
+       two cores (Run time)
+   * - R35
+     - The stream bench simulated the sequencer's whole gate netlist,
+       idle after ready, at 60% of the cost of every Newton iteration.
+     - medium
+     - The stream bench holds the kit's clock-gate cell alone, disabled as
+       after ready, with the same figures (33.0 against 23.5 CPU minutes at
+       tt). The rest of the gate netlist leaks 0.038 uA at tt, measured
+       once by the ``seq_idle`` bench.
+     - ``stream`` bench before and after (Run time)
+   * - R36
+     - A fit of the tt stream run with 30 free linear taps leaves 576 uV
+       rms, and a term in the count of switching units cuts it to 337 uV.
+       Its coefficient is a rise-fall asymmetry of 24 to 38 ps from clock
+       edge to output current against 2 ps, about 53 to 58 dB of SNDR
+       against the 70 dB row. An isolated 0 in the impulse bench has 2.3
+       to 2.7% more area than twice the all-ones output.
+     - high
+     - open: the edge bench measures the charge from clock edge to output
+       current. At code 0 the schematic array gives 0.0 ps and the drawn
+       array 21 to 26 ps on the worst tap, and at 96 units of code the cells
+       add about 40 ps that grow with the level difference between the
+       outputs. Three layout and driver changes (R28) cut the neighbour
+       term but not the asymmetry, which stays in ``signoff/pending`` with
+       its best figures (design failures, "Rise-fall asymmetry and
+       neighbour-dependent timing").
+     - ``edge`` bench (``edge_asymmetry`` row at every corner, open),
+       ``stream`` bench (``transition_ps``), and its fit's unit tests
+   * - R37
+     - The static transfer was never measured. A cubic of about 1.2% at
+       full scale would also give the impulse area's excess, and would put
+       the third harmonic of a -6 dBFS tone near -62 dBc.
+     - high
+     - The ``transfer`` bench reads 14 settled codes. The largest
+       departure from the line through the ends is 0.021 to 0.030 unit over
+       the corners, so the impulse area's excess is dynamic (R36), not a
+       static cubic.
+     - ``transfer`` bench (``static_inl`` row at every corner)

@@ -299,8 +299,8 @@ def build(path):
     port_y = bottom_bus - 2.0
     trunk_x = {}
     for tap in range(TAPS):
-        trunk_x[("sp", tap)] = -1.0 - (TAPS - 1 - tap) * 2 * M2_PITCH
-        trunk_x[("sn", tap)] = sites_x * w + 1.0 + tap * 2 * M2_PITCH
+        trunk_x[("sp", tap)] = -1.0 - (TAPS - 1 - tap) * M2_PITCH
+        trunk_x[("sn", tap)] = sites_x * w + 1.0 + tap * M2_PITCH
     highest = {tap: max((r for r, taps in enumerate(taps_by_row) if tap in taps), default=None)
                for tap in range(TAPS)}
     for (net, tap), x in trunk_x.items():
@@ -340,46 +340,6 @@ def build(path):
                     if upper:
                         d.box(top, "m3", x - 0.375, y_track - 0.1, x + 0.375, y_track + 0.1)
                         d.via(top, "via3", x, y_track)
-
-    # vss shields: metal3 between the sp tracks (broken around the sn vias)
-    # and metal4 between the sn tracks, over each sp track. A line that
-    # couples to another tap's line switches later when that tap switches
-    # against it, so a tap's timing followed its neighbours' data
-    gap = 0.375 + 0.21
-    right_column = (sites_x - 1) * w
-    left_trunk, right_trunk = trunk_x[("sp", 0)], trunk_x[("sn", TAPS - 1)]
-    for row, taps in enumerate(taps_by_row):
-        y0 = (row + 1) * h
-        for index, tap in enumerate(taps):
-            y_m3, y_m4 = y0 + unit.sn_track(index), y0 + unit.sp_track(index)
-            holes = sorted((c + 1) * w + unit.x_sn for c, t in enumerate(grid[row]) if t == tap)
-            edges = [left_trunk - 0.3] + [x for hole in holes for x in (hole - gap, hole + gap)] + [sites_x * w - 0.1]
-            for start, stop in zip(edges[::2], edges[1::2]):
-                d.box(top, "m3", start, y_m3 - 0.1, stop, y_m3 + 0.1)
-                stubs = [column * w + x_off for column in range(sites_x) for x_off in unit.x_vss
-                         if start + 0.3 <= column * w + x_off <= stop - 0.3]
-                if not stubs:
-                    raise ValueError(f"shield segment of tap {tap} in row {row} reaches no vss column")
-                for x in stubs:
-                    d.via(top, "via2", x, y_m3)
-
-            x_tie = right_column + unit.x_vss[1]
-            d.box(top, "m4", 0.1, y_m4 - 0.1, right_trunk + 0.3, y_m4 + 0.1)
-            d.box(top, "m3", x_tie - 0.375, y_m4 - 0.1, x_tie + 0.375, y_m4 + 0.1)
-            d.via(top, "via3", x_tie, y_m4)
-            d.via(top, "via2", x_tie, y_m4)
-
-    # vss between the trunks, tied to the bottom dummy row's vss rail on metal1
-    top_y = sites_y * h
-    for side in ("sp", "sn"):
-        shields = sorted(trunk_x[(side, tap)] + M2_PITCH for tap in range(TAPS))[:-1]
-        for x in shields:
-            d.box(top, "m2", x - 0.1, port_y, x + 0.1, top_y)
-            d.via(top, "via1", x, sum(unit.rail) / 2)
-        if side == "sp":
-            d.box(top, "m1", min(shields) - 0.3, unit.rail[0], 0.0, unit.rail[1])
-        else:
-            d.box(top, "m1", sites_x * w, unit.rail[0], max(shields) + 0.3, unit.rail[1])
 
     # probe: common-source node of the first tap-11 unit, named for the benches
     row, column = min((r, c) for r, taps in enumerate(grid) for c, t in enumerate(taps) if t == PROBE_TAP)

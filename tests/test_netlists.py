@@ -8,24 +8,19 @@ from ventap.coefficients import design_weights
 ROOT = Path(__file__).resolve().parents[1]
 
 
-DRIVER = r"^xdrv(\d+) .* ventap_driver units=(\d+) linep=(\d+) linen=(\d+)$"
-
-
 def test_driver_units_follow_the_weights():
     top = (ROOT / "cells" / "ventap.spice").read_text()
-    drivers = re.findall(DRIVER, top, re.MULTILINE)
-    units = {int(tap): int(count) for tap, count, _, _ in drivers}
+    units = {int(tap): int(count) for tap, count in
+             re.findall(r"^xdrv(\d+) .* ventap_driver units=(\d+)$", top, re.MULTILINE)}
     weights = design_weights()
     assert units == {tap: int(w) for tap, w in enumerate(weights) if w}
-    assert all(int(linep) > 0 and int(linen) > 0 for _, _, linep, linen in drivers)
 
 
 def test_leak_bench_drivers_follow_the_top_cell():
+    pattern = r"^xdrv(\d+) .* ventap_driver units=(\d+)$"
     top = (ROOT / "cells" / "ventap.spice").read_text()
     bench = (ROOT / "benches" / "leak.sp").read_text()
-    drivers = re.findall(DRIVER, top, re.MULTILINE)
-    assert len(drivers) == 18
-    assert re.findall(DRIVER, bench, re.MULTILINE) == drivers
+    assert re.findall(pattern, bench, re.MULTILINE) == re.findall(pattern, top, re.MULTILINE)
 
 
 def test_committed_array_equals_its_generator():
