@@ -607,9 +607,11 @@ stage to its own line (0.0105 of a stage per fF of wiring and 1.5 fF of
 switch gate a unit, the latch following both stages) restored the edges.
 The 38 fF left ran along the trunks, which sat side by side at 0.6 um, and
 with vss between them the coupling of any line to other taps' lines is
-6.4 fF or less (sp11 406 fF, sn11 420 fF). All three changes are kept, and
-the pattern spread now meets its 3 ps row. The array grows from 141.4 um to
-169.4 um wide and its output capacitance stays at 767.5 fF at tt.
+6.4 fF or less (sp11 406 fF, sn11 420 fF). With all three the pattern
+spread met its 3 ps row, the array grew from 141.4 um to 169.4 um wide and
+its output capacitance stayed at 767.5 fF at tt. They were then taken back
+for their power (see "Shielded data lines over the active-power limit"
+below).
 
 Two block runs on the schematic array were not adopted. A driver pull-down
 as strong as the pull-up left the code-96 term at 39.9 ps. Switches 0.2 um
@@ -682,6 +684,35 @@ skew at the switch gates fell from 47.6 ps rms (revision 1dce4fd) to
 21.8 ps rms at tt. The pattern
 spread meets its row by less than 0.1 ps at ss_cold, and the planted fault
 that leaves out the metal4 shields raises it to 53.6 ps at tt.
+
+Shielded data lines over the active-power limit
+-----------------------------------------------
+
+The stream bench on the shielded array with its resized drivers (``signoff
+sim`` at tt, revision 0b1cb8d with the stream bench that holds only the
+clock-gate cell) drew 1.682 mW against the 1.5 mW limit of the
+specification, where the unshielded array drew 1.144 mW. The shields put
+each data line next to vss on both sides and above or below it at minimum
+spacing, so the lines' wiring grew from about 3.3 pF to about 8 pF in all,
+and each driver grew with its line. A data line is charged from vdd at
+every rising edge of its tap, so that wiring alone costs about 0.4 mW at
+the stream's transition density, and the drivers' own capacitance the rest.
+
+The same run showed what the shields bought in the stream: the error
+against the designed filter fell from -49.19 dB to -62.64 dB, the residual
+of the fit with 30 free linear taps from 576 uV to 229 uV rms, and the
+asymmetry that the stream's own fit reads from 40.75 ps to -10.16 ps.
+
+Active power is a limit of the specification and the pattern spread a row
+of the project's own, so the shields and the resized drivers were taken
+back and the array is drawn as before. The pattern-spread and asymmetry
+rows stay open with the figures of both drawings, and the planted fault
+that drops the shields left with them. A drawing that shields the lines at
+less cost, for example with wider spacing to the shields or with the data
+tracks on the upper metals, is the next attempt. On the shielded array the
+tap skew at the switch gates was 21.8 ps rms at tt, 28.3 ps at ss_cold and
+18.3 ps at ff_hot without mismatch (``make skew-mismatch``, revision
+0b1cb8d), against 47.6, 75.4 and 34.8 ps on the unshielded one.
 Run cost of the taps, stream and wake benches
 ---------------------------------------------
 
