@@ -122,15 +122,9 @@ def _period_averages(times, values, start, period):
     return np.diff(np.interp(edges, times, integral)) / period
 
 
-def stream_fit(times, output, bits, start, period=1 / FS_HZ, weights=None,
-               delay_range=(-2.0, 6.0), lowpass_taps=LOWPASS_TAPS):
-    """Compare a transient output with the designed filter of its bit stream.
-
-    bits[n] is the bit held by the first tap from start + n * period at zero
-    delay. The output is averaged over each clock period, both sequences are
-    low-pass filtered to fs/32, and the reference is fitted in gain and in
-    delay (in periods, within delay_range). error_db is the residual power
-    over the fitted reference power."""
+def stream_inputs(times, output, bits, start, period, weights):
+    """Checked arrays of a stream run: output against strictly increasing
+    times, bits of 0 or 1, and the designed weights where none are given."""
     times = _waveform("output times", times, 2)
     output = _waveform("output", output, 2)
     if times.size != output.size:
@@ -148,6 +142,19 @@ def stream_fit(times, output, bits, start, period=1 / FS_HZ, weights=None,
     if weights is None:
         weights = _designed_weights()
     weights = _waveform("weights", weights, 1)
+    return times, output, bits, start, period, weights
+
+
+def stream_fit(times, output, bits, start, period=1 / FS_HZ, weights=None,
+               delay_range=(-2.0, 6.0), lowpass_taps=LOWPASS_TAPS):
+    """Compare a transient output with the designed filter of its bit stream.
+
+    bits[n] is the bit held by the first tap from start + n * period at zero
+    delay. The output is averaged over each clock period, both sequences are
+    low-pass filtered to fs/32, and the reference is fitted in gain and in
+    delay (in periods, within delay_range). error_db is the residual power
+    over the fitted reference power."""
+    times, output, bits, start, period, weights = stream_inputs(times, output, bits, start, period, weights)
     low, high = delay_range
     if not low < high:
         raise ValueError(f"delay range {delay_range} is empty")

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from ventap import FS_HZ
-from ventap.spectra import _designed_weights, _period_averages, _positive, _waveform
+from ventap.spectra import _period_averages, stream_inputs
 
 FREE_TAPS = 30
 TRANSITION_LAGS = 3
@@ -37,19 +37,7 @@ def transition_fit(times, output, bits, start, period=1 / FS_HZ, weights=None,
     transition term implies: positive when a unit's edge towards one lags its
     edge towards zero. unit_step is the fitted step of one unit, from the sum
     of the free taps over the units of the weights."""
-    times = _waveform("output times", times, 2)
-    output = _waveform("output", output, 2)
-    if times.size != output.size:
-        raise ValueError(f"{times.size} times but {output.size} output samples")
-    if np.any(np.diff(times) <= 0):
-        raise ValueError("output times must increase strictly")
-    bits = _waveform("bits", bits, 1)
-    if not np.all((bits == 0) | (bits == 1)):
-        raise ValueError("bits must be 0 or 1")
-    period = _positive("period", period)
-    if weights is None:
-        weights = _designed_weights()
-    weights = _waveform("weights", weights, 1)
+    times, output, bits, start, period, weights = stream_inputs(times, output, bits, start, period, weights)
     for name, count in (("free taps", free_taps), ("lags", lags)):
         if int(count) != count or count < 1:
             raise ValueError(f"{name} must be a positive whole number, got {count!r}")
