@@ -311,14 +311,15 @@ of its stream waveform.
        product of neighbouring transitions and lands in band (about 72 dB
        of SNDR at 10 ps rms of spread).
      - high
-     - Every data line is boxed in by vss in the layout script (Metal3
+     - open: a drawing with every data line boxed in by vss (Metal3
        between the sp tracks, Metal4 between the sn tracks over each sp
-       track, Metal2 between the trunks), which cuts any line's coupling to
-       other taps' lines to 6.4 fF or less, and each driver's output stages
-       are sized to their own extracted line. The spread fell from 122.8 ps
-       to 2.89 ps at tt.
-     - ``edge`` bench (``pattern_spread`` row at every corner), and the
-       planted fault that drops the Metal4 shields
+       track, Metal2 between the trunks) and each driver sized to its own
+       extracted line cut the spread from 122.8 ps to 2.89 ps at tt, but
+       its heavier lines raised active power to 1.682 mW against the
+       1.5 mW limit, so it was taken back. A drawing that shields the lines
+       at less capacitance is the next attempt.
+     - ``edge`` bench (``pattern_spread`` row at every corner, open); the
+       planted fault that drops the shields comes back with them
    * - R29
      - wake_cycles is not held to its honest range. At 0 the kick replica
        is never attached and ready rises on a kicked line, at 32 and 48
@@ -371,8 +372,11 @@ of its stream waveform.
      - high
      - The stream bench holds only the sequencer's clock-gate cell (R35),
        the wake bench takes a 40 ns step limit in its lead-in and starts
-       the clock three periods before release, and the taps bench @TAPSFIX@.
-       @CIFIG@
+       the clock three periods before release, and the taps bench reads
+       states of 4 us with a one-state step limit and trtol 100 (about
+       41 s of CPU a seed against 73 s). The clean-clone run of revision
+       411d8a8 pinned to two cores took 56.6 minutes and 107.8 minutes of
+       CPU.
      - CPU sum printed by ``.ci/run``, and the clean-clone run pinned to
        two cores (Run time)
    * - R35
@@ -397,8 +401,8 @@ of its stream waveform.
        array 21 to 26 ps on the worst tap, and at 96 units of code the cells
        add about 40 ps that grow with the level difference between the
        outputs. Three layout and driver changes (R28) cut the neighbour
-       term but not the asymmetry, which stays in ``signoff/pending`` with
-       its best figures (design failures, "Rise-fall asymmetry and
+       term but not the asymmetry, and were taken back for their power.
+       The row stays in ``signoff/pending`` with its best figures (design failures, "Rise-fall asymmetry and
        neighbour-dependent timing").
      - ``edge`` bench (``edge_asymmetry`` row at every corner, open),
        ``stream`` bench (``transition_ps``), and its fit's unit tests

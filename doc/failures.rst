@@ -689,7 +689,7 @@ Shielded data lines over the active-power limit
 -----------------------------------------------
 
 The stream bench on the shielded array with its resized drivers (``signoff
-sim`` at tt, revision 0b1cb8d with the stream bench that holds only the
+sim`` at tt, revision 1db780e with the stream bench that holds only the
 clock-gate cell) drew 1.682 mW against the 1.5 mW limit of the
 specification, where the unshielded array drew 1.144 mW. The shields put
 each data line next to vss on both sides and above or below it at minimum
@@ -712,7 +712,7 @@ less cost, for example with wider spacing to the shields or with the data
 tracks on the upper metals, is the next attempt. On the shielded array the
 tap skew at the switch gates was 21.8 ps rms at tt, 28.3 ps at ss_cold and
 18.3 ps at ff_hot without mismatch (``make skew-mismatch``, revision
-0b1cb8d), against 47.6, 75.4 and 34.8 ps on the unshielded one.
+1db780e), against 47.6, 75.4 and 34.8 ps on the unshielded one.
 Run cost of the taps, stream and wake benches
 ---------------------------------------------
 

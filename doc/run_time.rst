@@ -13,7 +13,73 @@ follows, since it counts the cores that it may use) to 75 minutes.
 Sign-off run
 ------------
 
-@CI_RUN@
+The clean-clone run of revision 411d8a8, ``taskset -c 0,1 bash .ci/run``
+with an empty HOME and ``../shared`` beside it, took 56.6 minutes and
+printed 107.2 minutes of user and 0.6 minutes of system CPU for all that it
+ran (``times``). It ended in SIGNOFF PASS for ``signoff/ventap_array.toml``
+and SIGNOFF OPEN for ``signoff/ventap.toml``, with exit 0. The Python tests
+took 45 s and the array's configuration about a minute. The spec check of
+``signoff/ventap.toml`` took 52.7 minutes and its planted faults 2.3
+minutes. With two cores, two runs share them at a time, so each run's time
+from the start of its deck to the end of its log is close to its CPU:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Runs
+     - Each
+     - Sum
+   * - ``wake``, three corners, 2 us lead-in in power-down and 0.7 us after release
+     - 3
+     - 12.4 to 15.1 min
+     - 41.7 min
+   * - ``stream``, tt, 180 periods with the sequencer's clock-gate cell
+     - 1
+     - 22.3 min
+     - 22.3 min
+   * - ``taps``, tt, 30 seeds of 25 states of 4 us
+     - 30
+     - 0.4 to 0.6 min
+     - 15.6 min
+   * - ``impulse``, three corners
+     - 3
+     - 3.5 to 4.7 min
+     - 12.1 min
+   * - ``edge``, three corners
+     - 3
+     - 2.3 to 2.8 min
+     - 7.7 min
+   * - ``transfer``, three corners
+     - 3
+     - 0.7 to 1.0 min
+     - 2.5 min
+   * - ``pd`` and ``leak``, ff_hot
+     - 2
+     - 1.1 and 0.2 min
+     - 1.3 min
+   * - planted faults, ``pd`` and ``leak`` at ff_hot
+     - 2
+     - 2.2 and 0.2 min
+     - 2.5 min
+
+Against the clean-clone run of revision 259bc24 (195 minutes of simulation
+CPU, and 119 minutes pinned to two cores), three benches were made cheaper,
+each measured against its own deck at one corner and kept only where its
+figures moved by less than 0.05 dB, 0.1% and 0.5 ns (design failures, "Run
+cost of the taps, stream and wake benches" and its second pass). The stream
+bench holds only the sequencer's clock-gate cell, disabled as after ready,
+because the rest of the gate netlist is static after ready and leaks
+0.038 uA at tt (the ``seq_idle`` bench, run once by ``signoff sim
+benches/seq_idle.toml seq_idle --corner tt``), which the stream power leaves
+out. The wake bench takes a 40 ns step limit in its unclocked lead-in and
+starts the clock three periods before release, and its lead-in grew from
+1.5 us to 2 us because at ff_hot the line still moved by 59 uV in the last
+200 ns of the shorter one. The taps bench reads states of 4 us with a
+one-state step limit and trtol 100. The edge and transfer benches are new.
+The whole run is within the aims of 120 minutes of CPU and 75 minutes on two
+cores. The specification's aim of 30 minutes was not shown, since no run on
+eight cores was timed for this revision.
 
 Cost of a clock period
 ----------------------

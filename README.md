@@ -21,60 +21,73 @@ and `signoff/pending` lists each open row with its reason.
 
 ## Results
 
-"CI run" below is `taskset -c 0,1 bash .ci/run` on a clean clone of revision @REV@, pinned to
+"CI run" below is `taskset -c 0,1 bash .ci/run` on a clean clone of revision 411d8a8, pinned to
 two cores, with an empty HOME and `../shared` beside it (its folders are
 `build/signoff/ventap/spec/BENCH/CORNER`). Every bench that holds the array simulates its
 extraction (capacitance only), so the figures marked "extracted" come from the drawn array with
-schematic drivers, bias, delay line and loads. Static figures (pd, leak, taps, transfer) are the
-same on the schematic array, since capacitance changes no operating point. @VERDICT@
+schematic drivers, bias, delay line and loads. Static figures (pd, leak, taps, transfer) are
+the same on the schematic array, since capacitance changes no operating point.
+`signoff/ventap_array.toml` ended in SIGNOFF PASS, and `signoff/ventap.toml` in SIGNOFF OPEN
+with exit 0: every row was met but those of the model and the sequencer's flow, which are not
+built, and the edge asymmetry and pattern spread, which are open (see Linearity). Of the two
+planted faults one was caught and one is listed as an open miss.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| Stopband, fs/8 to fs/2, whole circuit | 40 dB min | @SB_TT@ | @SB_SS@ | @SB_FF@ | CI run, `impulse`, extracted |
-| Full-scale current a side | 285 to 315 uA | @FS_TT@ | @FS_SS@ | @FS_FF@ | CI run, `impulse`, extracted |
-| Stopband from tap currents, worst of 30 seeds | 36 dB min | @TAPS@ | | | CI run, `taps` |
-| Wake-up, release to 0.5% of final, wake_cycles 96 | 1 us max (0.5 us stretch) | @WK_TT@ | @WK_SS@ | @WK_FF@ | CI run, `wake`, extracted |
-| Ready after the output's last entry into the band | 0 ns min (own row) | @RM_TT@ | @RM_SS@ | @RM_FF@ | CI run, `wake`, extracted |
-| Gate line within 0.5 mV of final, after release | | @LS_TT@ | @LS_SS@ | @LS_FF@ | CI run, `wake`, extracted |
-| Power-down current, worse of all ones and all zeros | 2 uA max | | | @PD@ | CI run, `pd` |
-| Array leakage in power-down, both loads | 0.15 uA max (own row) | | | @LEAK@ | CI run, `leak` |
-| Active power, -6 dBFS stream | 1.5 mW max | @PW@ | | | CI run, `stream`, extracted |
-| Stream error against the designed filter, to fs/32 | -40 dB max | @ERR@ | | | CI run, `stream`, extracted |
-| Rise-fall asymmetry, clock edge to output current | 3 ps max (own row, open) | @AS_TT@ | @AS_SS@ | @AS_FF@ | CI run, `edge`, extracted |
-| Timing that follows the neighbours' data, worst tap | 3 ps max (own row) | @PS_TT@ | @PS_SS@ | @PS_FF@ | CI run, `edge`, extracted |
-| Static INL, worst code | 0.15 unit max (own row) | @INL_TT@ | @INL_SS@ | @INL_FF@ | CI run, `transfer` |
-| Rise-fall asymmetry read from the stream | | @TR@ | | | CI run, `stream`, extracted |
-| Common-source excursion on an edge | 50 mV (budget, open) | @CS_TT@ | @CS_SS@ | @CS_FF@ | CI run, `impulse`, extracted |
-| Tap skew at the switch gates, rms over the taps | 5 ps (budget, open) | @SK_TT@ | @SK_SS@ | @SK_FF@ | `make skew-mismatch` at @SKREV@, extracted |
-| Array output capacitance, worse side | 850 fF max (own row) | @CO_TT@ | @CO_SS@ | @CO_FF@ | CI run, `array` of `signoff/ventap_array.toml`, extracted |
-| Sequencer bench failures, unknowns | 0, 0 | @SEQ@ | | | CI run, `seq` (Icarus, RTL) |
+| Stopband, fs/8 to fs/2, whole circuit | 40 dB min | 45.21 dB | 45.85 dB | 44.43 dB | CI run, `impulse`, extracted |
+| Full-scale current a side | 285 to 315 uA | 306.05 uA | 297.35 uA | 309.15 uA | CI run, `impulse`, extracted |
+| Stopband from tap currents, worst of 30 seeds | 36 dB min | 39.78 dB | | | CI run, `taps` |
+| Wake-up, release to 0.5% of final, wake_cycles 96 | 1 us max (0.5 us stretch) | 0.419 us | 0.412 us | 0.445 us | CI run, `wake`, extracted |
+| Ready after the output's last entry into the band | 0 ns min (own row) | 67.7 ns | 74.5 ns | 41.7 ns | CI run, `wake`, extracted |
+| Gate line within 0.5 mV of final, after release | | 0.426 us | 0.394 us | 0.470 us | CI run, `wake`, extracted |
+| Power-down current, worse of all ones and all zeros | 2 uA max | | | 1.677 uA | CI run, `pd` |
+| Array leakage in power-down, both loads | 0.15 uA max (own row) | | | 0.063 uA | CI run, `leak` |
+| Active power, -6 dBFS stream | 1.5 mW max | 1.144 mW | | | CI run, `stream`, extracted |
+| Stream error against the designed filter, to fs/32 | -40 dB max | -49.19 dB | | | CI run, `stream`, extracted |
+| Rise-fall asymmetry, clock edge to output current | 3 ps max (own row, open) | 75.3 ps | 77.4 ps | 86.1 ps | CI run, `edge`, extracted |
+| Timing that follows the neighbours' data, worst tap | 3 ps max (own row, open) | 122.8 ps | 199.0 ps | 89.1 ps | CI run, `edge`, extracted |
+| Static INL, worst code | 0.15 unit max (own row) | 0.024 | 0.021 | 0.030 | CI run, `transfer` |
+| Rise-fall asymmetry read from the stream | | 40.8 ps | | | CI run, `stream`, extracted |
+| Common-source excursion on an edge | 50 mV (budget, open) | 135.8 mV | 139.3 mV | 122.1 mV | CI run, `impulse`, extracted |
+| Tap skew at the switch gates, rms over the taps | 5 ps (budget, open) | 47.6 ps | 75.4 ps | 34.8 ps | `signoff sim corners/crossed.toml skew` at 631192f, extracted |
+| Array output capacitance, worse side | 850 fF max (own row) | 755.4 fF | 726.5 fF | 767.1 fF | CI run, `array` of `signoff/ventap_array.toml`, extracted |
+| Sequencer bench failures, unknowns | 0, 0 | 0, 0 | | | CI run, `seq` (Icarus, RTL) |
 
 ### Linearity
 
 The static transfer is straight: the output at 14 settled codes departs from the line through
-its ends by at most @INL_MAX@ of a unit. The dynamic error is not. The edge bench plays three
-repeating streams through the whole circuit but the sequencer (0011, with every tap's
-neighbours still on its edges, 01, with them switching against it, and 0111), each of which
-holds one code throughout because the filter has zeros at fs/4 and fs/2. Over whole periods the
-output then differs from its static value only by the charge that the edges cost, and the
-switch-gate crossings share that charge among the taps. Every unit loses about the same
-charge on each edge whichever its direction, equal to a rise that lags the fall by the
-asymmetry in the table. At code 0 it is about 21 to 26 ps on the worst tap, which the
-schematic array does not show, and at 96 units of code the cells add about 40 ps more, which
-grows with the level difference between the outputs. The stream bench reads the same error
-from its own record, by a least-squares fit with 30 free linear taps and a term in the count of
-switching units (`transition_ps`).
+its ends by at most 0.030 of a unit (CI run, `transfer`). The dynamic error is not. The
+edge bench plays three repeating streams through the whole circuit but the sequencer (0011,
+with every tap's neighbours still on its edges, 01, with them switching against it, and 0111),
+each of which holds one code throughout because the filter has zeros at fs/4 and fs/2. Over
+whole periods the output then differs from its static value only by the charge that the edges
+cost, and the switch-gate crossings share that charge among the taps. Every unit loses about
+the same charge on each edge whichever its direction, equal to a rise that lags the fall by the
+asymmetry in the table. On the schematic array it is 0.0 ps at code 0 and 39.9 ps at 96 units
+of code, where it grows with the level difference between the outputs, so the cells make that
+part. The drawn array adds the rest, 40.0 ps on the worst tap with its neighbours still and
+65.8 ps with them switching against it, and half of each data line's capacitance couples to the
+neighbouring taps' lines, which sets the pattern spread (CI run, `edge` at tt, and `signoff sim`
+of the same bench with `--schematic` at tt). The stream bench reads the
+same kind of error from its own record, by a least-squares fit with 30 free linear taps and a
+term in the count of switching units (`transition_ps`).
 
-The drawn array used to couple half of each data line's capacitance to the neighbouring taps'
-lines, so a tap's crossing moved with its neighbours' data. Every data line is now boxed in by
-vss and every driver is sized to its own extracted line, which brought that spread from
-122.8 ps to the figure in the table. The asymmetry row stays open after those three changes,
-with its record and the candidates for its cure in the design failures ("Rise-fall asymmetry
-and neighbour-dependent timing").
+A drawing with every data line boxed in by vss, and each driver sized to its own extracted
+line, met the pattern-spread row at every corner (2.89 ps at tt) and brought the stream error
+to -62.64 dB and `transition_ps` to -10.16 ps, but its lines raised active power to 1.682 mW
+against the limit of 1.5 mW (`signoff sim` at tt, revision 1db780e, extracted). It was taken
+back, and the asymmetry and pattern-spread rows stay open with the figures of both drawings
+(design failures, "Rise-fall asymmetry and neighbour-dependent timing" and "Shielded data lines
+over the active-power limit").
 
 ### Planted faults and crossed corners
 
-@FAULTS@
+The planted fault that leaves the load header on in power-down raises the array leakage to
+0.330 uA (CI run, `faults`). The older planted fault, the tap-11 driver's power-down input
+tied to vss, is no longer caught: since the header cuts every unit's supply in power-down,
+that driver draws nothing there, and the pd bench gives 1.697 uA with it (CI run, `faults`). It
+stays in the configuration and in `signoff/pending` as an open miss. The planted layout fault
+for the linearity rows left with the shielded drawing and is listed as open.
 
 At the six crossed corners (`make crossed` at revision 7414d61, an array drawn before the
 shields and the load header, outside CI) the stopband stayed at 43.8 to 46.6 dB and the
@@ -83,7 +96,7 @@ been rerun on the present array.
 
 ![Output spectrum of the stream run](doc/stream_spectrum_tt.png)
 
-The plot is the differential output of @SPECRUN@ at tt (extracted), over the 150 periods
+The plot is the differential output of the CI run's stream bench at tt (extracted), over the 150 periods
 after the delay line fills. A record that short resolves only 1.7 MHz, so the 250 kHz tone is
 not separated, but the shaped noise from 32 MHz up sits more than 40 dB below the band. `make
 demo` remakes it.
@@ -91,14 +104,13 @@ demo` remakes it.
 ![Drawn unit array](doc/ventap_array.png)
 
 The unit array is drawn by `layout/ventap_array.py` (`make layout`), with 192 units in 12 rows
-of 16 inside a ring of 60 dummies, 169.4 by 115.6 um. Each tap's units are spread by the
+of 16 inside a ring of 60 dummies, 141.4 by 115.6 um. Each tap's units are spread by the
 pseudo-double-centroid placement of "Scalable Digital-to-RF Processor for Multi-standard and
 Multi-band Low Power Wireless Transmitter in 5 GHz and 60 GHz" (section 6.2.1). The sp lines
 run along the rows on Metal3 to trunks on the left, the sn lines on Metal4 to trunks on the
-right, and outp and outn are combs of Metal2 columns that rise and fall to equal buses. Every
-data line is boxed in by vss (Metal3 between the sp tracks, Metal4 between the sn tracks over
-each sp track, and Metal2 between the trunks). `signoff run signoff/ventap_array.toml` checks
-the array alone, and `make plot` remakes the picture.
+right, and outp and outn are combs of Metal2 columns that rise and fall to equal buses.
+`signoff run signoff/ventap_array.toml` checks the array alone, and `make plot` remakes the
+picture.
 
 ## Set-up and use
 
@@ -123,7 +135,7 @@ time, and `make skew-mismatch` runs the corners one after another beside three s
 The crossed corners are defined in `corners/crossed.toml`, which includes the sign-off
 configuration and stays outside `signoff/`, because CI runs every configuration there.
 
-A whole sign-off run takes about @CIWALL@ pinned to two cores and about @CIWALL8@ on eight. Its
+A whole CI run takes about 57 minutes pinned to two cores. Its
 run times and those of earlier landings are in "Run time".
 
 ## Datasheet
@@ -206,10 +218,12 @@ header; the row marked "header" is the same run at ss_cold on a copy of revision
 | 48 | wake-up / ready after the band | 0.289 us / 9.9 ns | 0.341 us / -42.4 ns | 0.218 us / 80.8 ns |
 | 64 | wake-up / ready after the band | 0.328 us / 33.3 ns | 0.357 us / 4.8 ns | 0.283 us / 78.2 ns |
 | 64, header | wake-up / ready after the band | | 0.350 us / 11.4 ns | |
-| 96 (default) | wake-up / ready after the band | 0.419 us / 67.7 ns | 0.412 us / 74.5 ns | 0.444 us / 42.3 ns |
+| 96 (default) | wake-up / ready after the band | 0.419 us / 67.7 ns | 0.412 us / 74.5 ns | 0.445 us / 41.7 ns |
 
 The 96 row is the CI run above, with the header. Before it, the CI run of revision 5e9e964
-gave 0.424 us / 62.3 ns, 0.412 us / 74.3 ns and 0.451 us / 35.2 ns. At ss_cold the line itself sets the wake (it is within 0.5 mV
+gave 0.424 us / 62.3 ns, 0.412 us / 74.3 ns and 0.451 us / 35.2 ns. The kick table above
+predates the present benches but not the circuit, whose cells and array are those of its
+revision. At ss_cold the line itself sets the wake (it is within 0.5 mV
 only 0.32 to 0.35 us after release whatever the boost), so a short wake_cycles lets ready
 rise before the output has settled. The lowest wake_cycles shown honest at every corner is 64,
 set by ss_cold, and the datasheet gives it as the minimum. Values between 48 and 64 were not
