@@ -89,15 +89,15 @@ that driver draws nothing there, and the pd bench gives 1.697 uA with it (CI run
 stays in the configuration and in `signoff/pending` as an open miss. The planted layout fault
 for the linearity rows left with the shielded drawing and is listed as open.
 
-At the six crossed corners (`make crossed` at revision 7414d61, an array drawn before the
-shields and the load header, outside CI) the stopband stayed at 43.8 to 46.6 dB and the
-full-scale current at 297.8 to 308.4 uA. The table is in "Crossed corners", and it has not
-been rerun on the present array.
+At the six crossed corners (`make crossed` at revision 7414d61, the present array before the
+load header, outside CI) the stopband stayed at 43.8 to 46.6 dB and the full-scale current at
+297.8 to 308.4 uA. The table is in "Crossed corners", and it has not been rerun with the load
+header or the present benches.
 
 ![Output spectrum of the stream run](doc/stream_spectrum_tt.png)
 
-The plot is the differential output of the CI run's stream bench at tt (extracted), over the 150 periods
-after the delay line fills. A record that short resolves only 1.7 MHz, so the 250 kHz tone is
+The plot is the differential output of the CI run's stream bench at tt (extracted), over the
+150 periods after the delay line fills. A record that short resolves only 1.7 MHz, so the 250 kHz tone is
 not separated, but the shaped noise from 32 MHz up sits more than 40 dB below the band. `make
 demo` remakes it.
 
