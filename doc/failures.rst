@@ -713,6 +713,18 @@ tracks on the upper metals, is the next attempt. On the shielded array the
 tap skew at the switch gates was 21.8 ps rms at tt, 28.3 ps at ss_cold and
 18.3 ps at ff_hot without mismatch (``make skew-mismatch``, revision
 1db780e), against 47.6, 75.4 and 34.8 ps on the unshielded one.
+
+A switching scheme that makes the number of switch events a period
+independent of the data (quad switching) was not tried. By first-order
+reasoning it would turn a charge that every switch event costs into an
+offset, but not the part at 96 units of code. That part appears only when
+the outputs sit at different levels, as if the common-source node followed
+the level of the output that its on switch feeds, so each data transition
+moves that node's charge between the outputs with a sign set by the level
+difference, whichever its direction. An event that keeps the unit on the same
+output moves nothing, so the term stays with the data transitions. Smaller
+switches (27.2 ps at 0.2 um on the schematic array) and less capacitance on
+the common-source node act on it directly.
 Run cost of the taps, stream and wake benches
 ---------------------------------------------
 
