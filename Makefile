@@ -55,9 +55,10 @@ signoff: all
 	signoff run signoff/ventap_array.toml
 	signoff run signoff/ventap.toml
 
+# impulse bench at tt on the extracted array, about five minutes on one core;
+# the stream spectrum waits for the model, since its bench takes 20 minutes
 demo: all
-	signoff sim signoff/ventap.toml stream --corner tt
-	$(PYTHON) -m benches.plot_stream build/signoff/ventap.sim.stream/spec/stream/tt doc/stream_spectrum_tt.png
+	$(PYTHON) -m benches.demo build/demo doc/frequency_response_tt.png
 
 # crossed corners, run once outside CI: each block's shortest bench at every
 # crossing, three runs at a time. A run that fails still leaves its output,

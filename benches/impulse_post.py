@@ -16,8 +16,15 @@ SIMULATED = 28
 RECORD = 48
 STEP = PERIOD_S / 64
 
-times, columns = read_table(Path(os.environ["SIGNOFF_DIR"]) / "impulse.txt", ["out"])
-response = periodic_difference(times, columns["out"], SAMPLED_AT, PERIOD_S, SIMULATED, STEP)
-response = np.concatenate([response, np.zeros((RECORD - SIMULATED) * 64)])
-print(f"stopband_db = {impulse_stopband_db(response, STEP):.3f}")
-print(f"tail_mv = {1e3 * np.abs(response[(SIMULATED - 2) * 64:SIMULATED * 64]).max():.4f}")
+
+def response(folder):
+    """The response to the isolated 0 on a grid of STEP, over RECORD periods."""
+    times, columns = read_table(Path(folder) / "impulse.txt", ["out"])
+    simulated = periodic_difference(times, columns["out"], SAMPLED_AT, PERIOD_S, SIMULATED, STEP)
+    return np.concatenate([simulated, np.zeros((RECORD - SIMULATED) * 64)])
+
+
+if __name__ == "__main__":
+    samples = response(os.environ["SIGNOFF_DIR"])
+    print(f"stopband_db = {impulse_stopband_db(samples, STEP):.3f}")
+    print(f"tail_mv = {1e3 * np.abs(samples[(SIMULATED - 2) * 64:SIMULATED * 64]).max():.4f}")

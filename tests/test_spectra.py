@@ -1,11 +1,11 @@
 import numpy as np
 import pytest
 
-from ventap import UNIT_CURRENT_A
+from ventap import FS_HZ as FS, UNIT_CURRENT_A
 from ventap.coefficients import held_stopband_db
 from ventap.spectra import (
-    impulse_stopband_db, plot_spectrum, sndr_db, stream_fit, tap_differences,
-    taps_stopband_db)
+    designed_response_db, impulse_stopband_db, plot_spectrum, response_db, sndr_db, stream_fit,
+    tap_differences, taps_stopband_db)
 from ventap.stimulus import PERIOD_S, seeded_stream
 
 WEIGHTS = [0, 0, 0, 1, 2, 4, 7, 10, 14, 17, 20, 21, 21, 20, 17, 14, 10, 7, 4, 2, 1, 0, 0, 0]
@@ -282,3 +282,40 @@ def test_stream_short_record_with_a_short_low_pass():
         stream_fit(times, values, bits, STREAM_START, weights=WEIGHTS)
     with pytest.raises(ValueError, match="odd"):
         stream_fit(times, values, bits, STREAM_START, weights=WEIGHTS, lowpass_taps=64)
+
+
+# frequency response against the designed filter
+
+SINC_HALF_DB = 20 * np.log10(2 / np.pi)
+
+
+def test_response_one_held_tap():
+    freqs = np.array([0, FS / 8, FS])
+    level = response_db(held([1]), DT, freqs)
+    assert level[0] == pytest.approx(0, abs=1e-12)
+    assert level[1] == pytest.approx(-SINC_EIGHTH_DB, abs=0.005)
+    assert level[2] < -100
+
+
+@pytest.mark.parametrize("second, expected", [(-0.5, 3), (0.5, 1 / 3), (-0.25, 5 / 3)])
+def test_response_two_taps_at_half_rate(second, expected):
+    level = response_db(held([1, second]), DT, [FS / 2])
+    assert level[0] == pytest.approx(20 * np.log10(expected) + SINC_HALF_DB, abs=0.01)
+
+
+def test_response_of_designed_weights_is_the_design():
+    freqs = np.linspace(0, FS / 2, 41)
+    assert response_db(held(WEIGHTS), DT, freqs) == pytest.approx(designed_response_db(freqs), abs=0.02)
+    assert response_db(-2 * held(WEIGHTS), DT, freqs) == pytest.approx(designed_response_db(freqs), abs=0.02)
+
+
+@pytest.mark.parametrize("response, dt, freqs", [
+    (np.zeros(RECORD), DT, [0.0]),
+    (np.ones(1), DT, [0.0]),
+    (held([1]), 0, [0.0]),
+    (held([1]), DT, [np.nan]),
+    (held([1]), DT, [[0.0]]),
+])
+def test_response_rejects_bad_input(response, dt, freqs):
+    with pytest.raises(ValueError):
+        response_db(response, dt, freqs)

@@ -80,6 +80,29 @@ def impulse_stopband_db(response, dt, fs=FS_HZ):
     return _ratio_db(abs(response.sum()), peak)
 
 
+def response_db(response, dt, freqs):
+    """Magnitude of a uniformly sampled continuous-time impulse response at
+    freqs (Hz), in dB relative to its DC value."""
+    response = _waveform("impulse response", response, 2)
+    dt = _positive("dt", dt)
+    freqs = np.asarray(freqs, dtype=float)
+    if freqs.ndim != 1 or not np.all(np.isfinite(freqs)):
+        raise ValueError("freqs must be a finite 1-d array")
+    dc = response.sum()
+    if dc == 0:
+        raise ValueError("response has no DC value")
+    times = dt * np.arange(response.size)
+    magnitude = np.abs(np.exp(-2j * np.pi * np.outer(freqs, times)) @ response) / abs(dc)
+    return 20 * np.log10(np.maximum(magnitude, 1e-15))
+
+
+def designed_response_db(freqs, fs=FS_HZ):
+    """The designed weights with their full-period hold, in dB relative to DC."""
+    weights = _designed_weights()
+    magnitude = held_amplitude(weights, np.asarray(freqs, dtype=float) / fs) / np.sum(weights)
+    return 20 * np.log10(np.maximum(magnitude, 1e-15))
+
+
 def tap_differences(points):
     """Tap values from 25 static operating points: all taps at zero, then
     each tap alone at one. Returns each point less the all-zero point."""

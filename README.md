@@ -98,8 +98,8 @@ header or the present benches.
 
 The plot is the differential output of the CI run's stream bench at tt (extracted), over the
 150 periods after the delay line fills. A record that short resolves only 1.7 MHz, so the 250 kHz tone is
-not separated, but the shaped noise from 32 MHz up sits more than 40 dB below the band. `make
-demo` remakes it.
+not separated, but the shaped noise from 32 MHz up sits more than 40 dB below the band.
+`python3 -m benches.plot_stream RUN_FOLDER PNG` remakes it from a stream run.
 
 ![Drawn unit array](doc/ventap_array.png)
 
@@ -117,7 +117,7 @@ picture.
 On a machine with the kit under `PDK_ROOT`, ngspice 45, Yosys, Icarus Verilog, Verilator and
 `signoff`, two commands do everything:
 
-    make demo        # plays a delta-sigma stream through the whole circuit at tt (about 25 minutes), writes doc/stream_spectrum_tt.png
+    make demo        # impulse bench of the whole circuit at tt (about 5 minutes on one core), writes doc/frequency_response_tt.png
     bash .ci/run     # installs the Python packages, builds everything and runs the tests and the sign-off
 
 `.ci/run` calls `make test`, which runs the Python tests (`python3 -m pytest -q tests`),
@@ -162,6 +162,16 @@ Power-down draws at most 2 uA, with the clock stopped and the reference left on.
 `ready` rises leaves the output muted or still settling, so a packet starts once `ready` is
 high. `pd` may rise at any time, boost included. The figures over
 the corners are in the Results table above.
+
+![Frequency response at tt](doc/frequency_response_tt.png)
+
+The frequency response is that of the whole circuit at tt with the extracted array, from the
+impulse bench's response to an isolated 0, against the designed weights with their
+full-period hold. The grey band is the stopband from fs/8 to fs/2 and the dashed line the
+specification's 40 dB. The circuit's stopband (45.2 dB) is deeper than the design's own
+(41.1 dB) because the output pole of the loads and the next stage adds its roll-off. `make
+demo` remakes the plot in about 5 minutes on one core (4.7 minutes for the bench here, run at
+revision 4c381a8 with this script) and prints its progress while ngspice runs.
 
 ## Wake-up
 
