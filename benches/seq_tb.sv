@@ -3,23 +3,31 @@
 module seq_tb;
 
     localparam realtime PERIOD = 3.90625ns;
-    int SETTLE;
-    int wake_cases[6] = '{0, 1, 20, 64, 240, 255};
+    localparam int START_BOUND = 4;
+    int SETTLE, MIN, MAX, READY_BOUND;
+    int wake_cases[$];
 
     logic       clk = 1'b0;
-    logic       clock_on = 1'b1;
+    logic       clock_on = 1'b0;
     logic       pd = 1'b0;
     logic [7:0] wake_cycles = 8'd128;
     logic       boost, sleep, mute, ready;
 
     int failures = 0;
     int unknowns = 0;
-    bit reset_seen = 1'b0;
+    bit checking = 1'b0;
 
     // rising clock edges since the last release, and where each output moved
     int edges = 0;
-    int boost_rise, boost_fall, sleep_fall, mute_fall, ready_rise;
+    int boost_rise, boost_fall, sleep_rise, sleep_fall, mute_rise, mute_fall, ready_rise, ready_fall;
     int boost_rises, gated_edges;
+
+    // power-up cases
+    int awake_cases = 0;
+    int started_cases = 0;
+    int running_cases = 0;
+    int latest_start = 0;
+    int latest_ready = 0;
 
     ventap_seq dut (
         .clk(clk),
@@ -44,23 +52,30 @@ module seq_tb;
         boost_rises++;
     end
     always @(negedge boost) boost_fall = edges;
+    always @(posedge sleep) sleep_rise = edges;
     always @(negedge sleep) sleep_fall = edges;
+    always @(posedge mute) mute_rise = edges;
     always @(negedge mute) mute_fall = edges;
     always @(posedge ready) ready_rise = edges;
+    always @(negedge ready) ready_fall = edges;
     always @(posedge dut.gated_clk) if (ready) gated_edges++;
 
-    // unknown outputs, sampled every nanosecond once reset has been applied
+    // unknown and forbidden outputs, sampled every nanosecond from the first power-up
     initial forever begin
         #1ns;
-        if (reset_seen) begin
-            if (unknown(boost)) unknowns++;
-            if (unknown(sleep)) unknowns++;
-            if (unknown(mute)) unknowns++;
-            if (unknown(ready)) unknowns++;
-            if (mute === 1'b1 && ready === 1'b1) fail("ready while muted");
-            if (sleep === 1'b1 && mute === 1'b0) fail("unmuted while the drivers sleep");
-        end
+        if (checking) check_outputs();
     end
+
+    task automatic check_outputs();
+        if (unknown(boost)) unknowns++;
+        if (unknown(sleep)) unknowns++;
+        if (unknown(mute)) unknowns++;
+        if (unknown(ready)) unknowns++;
+        if (mute === 1'b1 && ready === 1'b1) fail("ready while muted");
+        if (sleep === 1'b1 && ready === 1'b1) fail("ready while the drivers sleep");
+        if (boost === 1'b1 && ready === 1'b1) fail("ready while boosted");
+        if (sleep === 1'b1 && mute === 1'b0) fail("unmuted while the drivers sleep");
+    endtask
 
     // Icarus 13 gets $isunknown of a concatenation wrong, so use the reduction
     function automatic bit unknown(logic [3:0] value);
@@ -80,13 +95,20 @@ module seq_tb;
                            mute, ready));
     endtask
 
+    function automatic int clamped(int cycles);
+        return cycles < MIN ? MIN : cycles > MAX ? MAX : cycles;
+    endfunction
+
     task automatic clear_marks();
         edges = 0;
         boost_rise = -1;
         boost_fall = -1;
+        sleep_rise = -1;
         sleep_fall = -1;
+        mute_rise = -1;
         mute_fall = -1;
         ready_rise = -1;
+        ready_fall = -1;
         boost_rises = 0;
         gated_edges = 0;
     endtask
@@ -109,20 +131,17 @@ module seq_tb;
         expect_asleep("with pd held high");
     endtask
 
-    // drivers released and boost from edge 3 for wake_cycles clocks, unmute at
-    // edge wake_cycles + 5 and ready SETTLE clocks later
-    task automatic check_wake(int cycles);
+    // drivers released and boost from edge 3 for the clamped wake_cycles, unmute
+    // two clocks after boost and ready SETTLE clocks later
+    task automatic check_wake(int pins);
+        int cycles = clamped(pins);
         int unmute = cycles + 5;
         repeat (unmute + SETTLE + 20) @(posedge clk);
         #(PERIOD * 0.1);
-        if (cycles == 0) begin
-            if (boost_rises != 0) fail("boost rose with wake_cycles of 0");
-        end else begin
-            if (boost_rises != 1) fail($sformatf("boost rose %0d times", boost_rises));
-            if (boost_rise != 3) fail($sformatf("boost rose at edge %0d, not 3", boost_rise));
-            if (boost_fall - boost_rise != cycles)
-                fail($sformatf("boost lasted %0d clocks", boost_fall - boost_rise));
-        end
+        if (boost_rises != 1) fail($sformatf("boost rose %0d times", boost_rises));
+        if (boost_rise != 3) fail($sformatf("boost rose at edge %0d, not 3", boost_rise));
+        if (boost_fall - boost_rise != cycles)
+            fail($sformatf("boost lasted %0d clocks, not %0d", boost_fall - boost_rise, cycles));
         if (sleep_fall != 3) fail($sformatf("drivers released at edge %0d, not 3", sleep_fall));
         if (mute_fall != unmute) fail($sformatf("unmute at edge %0d, not %0d", mute_fall, unmute));
         if (ready_rise != unmute + SETTLE)
@@ -132,15 +151,128 @@ module seq_tb;
         if (gated_edges != 0) fail($sformatf("gated clock ran %0d edges after ready", gated_edges));
     endtask
 
+    // flip-flop state as if from power-up, set with the clock stopped low and pd low
+    task automatic power_up(logic [1:0] sync, logic started, logic boosting, logic muted,
+                            logic settled, int count);
+        if (clock_on) begin
+            @(negedge clk);
+            clock_on = 1'b0;
+        end
+        pd = 1'b0;
+        dut.release_sync = sync;
+        dut.started = started;
+        dut.boost = boosting;
+        dut.muted = muted;
+        dut.settled = settled;
+        dut.count = count;
+        #1ps;
+        checking = 1'b1;
+        check_outputs();
+    endtask
+
+    // from power-up, either the awake state holds still, or the drivers are
+    // released by START_BOUND and a whole wake follows, or a wake under way
+    // runs to its end; ready comes by READY_BOUND
+    task automatic check_power_up(string state);
+        int cycles = clamped(wake_cycles);
+        bit was_ready = ready;
+        bit was_boost = boost;
+        bit was_sleep = sleep;
+        bit was_mute = mute;
+        int failures_before = failures;
+
+        clear_marks();
+        clock_on = 1'b1;
+        repeat (READY_BOUND + 4) @(posedge clk);
+        #(PERIOD * 0.1);
+
+        if (was_ready) begin
+            awake_cases++;
+            if (boost_rises != 0 || sleep_rise >= 0 || mute_rise >= 0 || ready_fall >= 0)
+                fail("outputs moved from the awake state");
+        end else if (sleep_fall >= 0) begin
+            started_cases++;
+            if (sleep_fall > latest_start) latest_start = sleep_fall;
+            if (sleep_fall > START_BOUND)
+                fail($sformatf("drivers released at edge %0d, after %0d", sleep_fall, START_BOUND));
+            if (sleep_rise >= 0 && sleep_fall != sleep_rise + 3)
+                fail($sformatf("drivers asleep from edge %0d to %0d, not three clocks", sleep_rise,
+                               sleep_fall));
+            if (boost_rises != 1 || boost_rise != sleep_fall)
+                fail($sformatf("boost rose %0d times, last at edge %0d", boost_rises, boost_rise));
+            if (boost_fall - boost_rise != cycles)
+                fail($sformatf("boost lasted %0d clocks, not %0d", boost_fall - boost_rise, cycles));
+            if (mute_fall != sleep_fall + cycles + 2)
+                fail($sformatf("unmute at edge %0d, not %0d", mute_fall, sleep_fall + cycles + 2));
+            if (ready_rise != mute_fall + SETTLE)
+                fail($sformatf("ready at edge %0d, not %0d", ready_rise, mute_fall + SETTLE));
+        end else begin
+            running_cases++;
+            if (was_sleep || sleep_rise >= 0) fail("drivers never released");
+            if (boost_rises != 0) fail("boost rose again in a wake under way");
+            if (mute_rise >= 0) fail("muted again in a wake under way");
+            if (was_boost) begin
+                if (boost_fall < 1 || boost_fall > MAX)
+                    fail($sformatf("boost fell at edge %0d", boost_fall));
+                if (mute_fall != boost_fall + 2)
+                    fail($sformatf("unmute at edge %0d, boost fell at %0d", mute_fall, boost_fall));
+            end else if (was_mute) begin
+                if (mute_fall < 1 || mute_fall > 2) fail($sformatf("unmute at edge %0d", mute_fall));
+            end
+            if (was_mute && ready_rise != mute_fall + SETTLE)
+                fail($sformatf("ready at edge %0d, unmute at %0d", ready_rise, mute_fall));
+            if (!was_mute && (ready_rise < 1 || ready_rise > SETTLE))
+                fail($sformatf("ready at edge %0d while unmuted", ready_rise));
+        end
+
+        if (!was_ready) begin
+            if (ready_rise > latest_ready) latest_ready = ready_rise;
+            if (ready_rise < 1 || ready_rise > READY_BOUND)
+                fail($sformatf("ready at edge %0d, bound %0d", ready_rise, READY_BOUND));
+        end
+        if (boost !== 1'b0 || sleep !== 1'b0 || mute !== 1'b0 || ready !== 1'b1)
+            fail($sformatf("not awake: boost %b sleep %b mute %b ready %b", boost, sleep, mute, ready));
+        if (gated_edges != 0) fail($sformatf("gated clock ran %0d edges after ready", gated_edges));
+        if (failures != failures_before) $display("seq_tb: power-up state was %s", state);
+    endtask
+
     initial begin
+        logic [5:0] bits;
+        int count;
+        int counts[4];
+        string state;
+
         SETTLE = dut.SETTLE_CYCLES;
+        MIN = dut.MIN_WAKE_CYCLES;
+        MAX = dut.MAX_WAKE_CYCLES;
+        READY_BOUND = START_BOUND + MAX + 2 + SETTLE;
+        wake_cases = '{0, 1, 20, 64, 240, 255, MIN - 1, MIN, MIN + 1, MAX - 1, MAX, MAX + 1};
+        foreach (wake_cases[i]) if (wake_cases[i] < 0 || wake_cases[i] > 255) wake_cases.delete(i);
+        counts = '{0, 1, 1 << ($bits(dut.count) - 1), (1 << $bits(dut.count)) - 1};
+
+        // every power-up state of the single-bit registers against four
+        // counts, the first at time zero, each followed by a pd pulse and a wake
+        for (int i = 0; i < 4 * 64; i++) begin
+            bits = 6'(i);
+            count = counts[i / 64];
+            state = $sformatf("sync %b started %b boost %b muted %b settled %b count %0d",
+                                     bits[5:4], bits[3], bits[2], bits[1], bits[0], count);
+            wake_cycles = 8'(wake_cases[i % wake_cases.size()]);
+            power_up(bits[5:4], bits[3], bits[2], bits[1], bits[0], count);
+            check_power_up(state);
+            power_down(2);
+            release_pd();
+            check_wake(wake_cycles);
+        end
+        $display("seq_tb: power-up: %0d awake at once, %0d released by edge %0d, %0d ran on, ready by edge %0d",
+                 awake_cases, started_cases, latest_start, running_cases, latest_ready);
 
         // reset with the clock stopped
+        @(negedge clk);
         clock_on = 1'b0;
         #2ns;
         pd = 1'b1;
         #1ps;
-        reset_seen = 1'b1;
         expect_asleep("after reset with the clock stopped");
         #20ns;
         clock_on = 1'b1;
@@ -167,7 +299,7 @@ module seq_tb;
         // pd rising between unmute and ready
         power_down(3);
         release_pd();
-        repeat (64 + 5 + SETTLE / 2) @(posedge clk);
+        repeat (clamped(64) + 5 + SETTLE / 2) @(posedge clk);
         if (mute !== 1'b0 || ready !== 1'b0) fail("not settling between unmute and ready");
         power_down(2);
         release_pd();
@@ -201,7 +333,7 @@ module seq_tb;
     end
 
     initial begin
-        #200us;
+        #2ms;
         fail("watchdog");
         $display("failures = %0d", failures);
         $display("unknowns = %0d", unknowns);

@@ -1,7 +1,9 @@
 `timescale 1ns / 1ps
 
 module ventap_seq #(
-    parameter int SETTLE_CYCLES = 24
+    parameter int SETTLE_CYCLES = 24,
+    parameter int MIN_WAKE_CYCLES = 64,
+    parameter int MAX_WAKE_CYCLES = 224
 ) (
     input  logic       clk,
     input  logic       pd,
@@ -12,59 +14,106 @@ module ventap_seq #(
     output logic       ready
 );
 
-    logic       gated_clk;
-    logic [1:0] release_sync;
-    logic       started;
-    logic [8:0] remaining;
-    logic [7:0] settling;
+    localparam int COUNT_LIMIT = MAX_WAKE_CYCLES > SETTLE_CYCLES ? MAX_WAKE_CYCLES : SETTLE_CYCLES;
+    localparam int COUNT_WIDTH = $clog2(COUNT_LIMIT > 2 ? COUNT_LIMIT : 2);
 
-    // the clock stops once ready, and pd restarts it through the reset of ready
+    logic                   gated_clk;
+    logic [1:0]             release_sync;
+    logic                   started;
+    logic                   muted;
+    logic                   settled;
+    logic [COUNT_WIDTH-1:0] count;
+    logic [7:0]             boost_cycles;
+    logic                   synced;
+    logic                   awake;
+    logic                   consistent;
+
+    // boost length
+    always_comb begin
+        if (int'(wake_cycles) < MIN_WAKE_CYCLES)      boost_cycles = 8'(MIN_WAKE_CYCLES);
+        else if (int'(wake_cycles) > MAX_WAKE_CYCLES) boost_cycles = 8'(MAX_WAKE_CYCLES);
+        else                                           boost_cycles = wake_cycles;
+    end
+
+    // states of a normal wake
+    assign synced = &release_sync;
+    assign awake  = started && !boost && !muted && settled && count == '0 && synced;
+
+    always_comb begin
+        if (!started)
+            consistent = !boost && muted && !settled;
+        else if (!synced || settled)
+            consistent = awake;
+        else if (boost)
+            consistent = muted && int'(count) < MAX_WAKE_CYCLES;
+        else if (muted)
+            consistent = int'(count) < 2;
+        else
+            consistent = int'(count) < SETTLE_CYCLES;
+    end
+
+    // ready rises on the one edge that sets settled, while every other term
+    // of awake has been steady for a clock; pd only moves terms toward low
+    assign ready = awake;
+    assign sleep = !started;
+    assign mute  = muted || !started;
+
+    // the clock runs in every state but the awake one, so a flip-flop state
+    // from power-up that is not on a wake's path goes back to the start
     ventap_seq_clock_gate clock_gate (
         .clk      (clk),
-        .enable   (!ready),
+        .enable   (!awake),
         .gated_clk(gated_clk)
     );
 
     // release synchronizer
     always_ff @(posedge gated_clk or posedge pd) begin
-        if (pd) release_sync <= 2'b00;
-        else    release_sync <= {release_sync[0], 1'b1};
+        if (pd)               release_sync <= 2'b00;
+        else if (!consistent) release_sync <= 2'b00;
+        else                  release_sync <= {release_sync[0], 1'b1};
     end
 
-    // boost for wake_cycles clocks, two clocks to unmute, then settle_cycles to ready
+    // boost for the clamped wake_cycles, two clocks to unmute, then SETTLE_CYCLES to ready
     always_ff @(posedge gated_clk or posedge pd) begin
         if (pd) begin
-            started   <= 1'b0;
-            remaining <= '0;
-            settling  <= '0;
-            boost     <= 1'b0;
-            mute      <= 1'b1;
-            ready     <= 1'b0;
+            started <= 1'b0;
+            count   <= '0;
+            boost   <= 1'b0;
+            muted   <= 1'b1;
+            settled <= 1'b0;
+        end else if (!consistent) begin
+            started <= 1'b0;
+            count   <= '0;
+            boost   <= 1'b0;
+            muted   <= 1'b1;
+            settled <= 1'b0;
         end else if (!started) begin
-            if (release_sync[1]) begin
-                started   <= 1'b1;
-                remaining <= {1'b0, wake_cycles} + 9'd1;
-                boost     <= wake_cycles != 8'd0;
+            if (synced) begin
+                started <= 1'b1;
+                count   <= COUNT_WIDTH'(boost_cycles - 8'd1);
+                boost   <= 1'b1;
             end
-        end else if (mute) begin
-            if (remaining == 9'd0) begin
-                mute     <= 1'b0;
-                settling <= 8'(SETTLE_CYCLES > 0 ? SETTLE_CYCLES - 1 : 0);
-                ready    <= SETTLE_CYCLES == 0;
+        end else if (boost) begin
+            if (count == '0) begin
+                count <= COUNT_WIDTH'(1);
+                boost <= 1'b0;
             end else begin
-                remaining <= remaining - 9'd1;
-                boost     <= remaining > 9'd2;
+                count <= count - 1'b1;
             end
-        end else if (settling == 8'd0) begin
-            ready <= 1'b1;
+        end else if (muted) begin
+            if (count == '0) begin
+                count   <= COUNT_WIDTH'(SETTLE_CYCLES > 0 ? SETTLE_CYCLES - 1 : 0);
+                muted   <= 1'b0;
+                settled <= SETTLE_CYCLES == 0;
+            end else begin
+                count <= count - 1'b1;
+            end
+        end else if (count == '0) begin
+            settled <= 1'b1;
         end else begin
-            settling <= settling - 8'd1;
+            count <= count - 1'b1;
         end
     end
-
-    // drivers leave power-down on the clock that starts boost, so the
-    // bias block holds the kick replica on the line across their release
-    assign sleep = !started;
 
 endmodule
 
