@@ -151,13 +151,15 @@ module seq_tb;
         if (gated_edges != 0) fail($sformatf("gated clock ran %0d edges after ready", gated_edges));
     endtask
 
+    task automatic stop_clock();
+        if (clock_on) @(negedge clk);
+        clock_on = 1'b0;
+    endtask
+
     // flip-flop state as if from power-up, set with the clock stopped low and pd low
     task automatic power_up(logic [1:0] sync, logic started, logic boosting, logic muted,
                             logic settled, int count);
-        if (clock_on) begin
-            @(negedge clk);
-            clock_on = 1'b0;
-        end
+        stop_clock();
         pd = 1'b0;
         dut.release_sync = sync;
         dut.started = started;
@@ -241,13 +243,15 @@ module seq_tb;
         int count;
         int counts[4];
         string state;
+        int wake_candidates[12];
 
         SETTLE = dut.SETTLE_CYCLES;
         MIN = dut.MIN_WAKE_CYCLES;
         MAX = dut.MAX_WAKE_CYCLES;
         READY_BOUND = START_BOUND + MAX + 2 + SETTLE;
-        wake_cases = '{0, 1, 20, 64, 240, 255, MIN - 1, MIN, MIN + 1, MAX - 1, MAX, MAX + 1};
-        foreach (wake_cases[i]) if (wake_cases[i] < 0 || wake_cases[i] > 255) wake_cases.delete(i);
+        wake_candidates = '{0, 1, 20, 64, 240, 255, MIN - 1, MIN, MIN + 1, MAX - 1, MAX, MAX + 1};
+        foreach (wake_candidates[i])
+            if (wake_candidates[i] >= 0 && wake_candidates[i] <= 255) wake_cases.push_back(wake_candidates[i]);
         counts = '{0, 1, 1 << ($bits(dut.count) - 1), (1 << $bits(dut.count)) - 1};
 
         // every power-up state of the single-bit registers against four
@@ -255,8 +259,8 @@ module seq_tb;
         for (int i = 0; i < 4 * 64; i++) begin
             bits = 6'(i);
             count = counts[i / 64];
-            state = $sformatf("sync %b started %b boost %b muted %b settled %b count %0d",
-                                     bits[5:4], bits[3], bits[2], bits[1], bits[0], count);
+            state = $sformatf("sync %b started %b boost %b muted %b settled %b count %0d", bits[5:4],
+                              bits[3], bits[2], bits[1], bits[0], count);
             wake_cycles = 8'(wake_cases[i % wake_cases.size()]);
             power_up(bits[5:4], bits[3], bits[2], bits[1], bits[0], count);
             check_power_up(state);
@@ -268,8 +272,7 @@ module seq_tb;
                  awake_cases, started_cases, latest_start, running_cases, latest_ready);
 
         // reset with the clock stopped
-        @(negedge clk);
-        clock_on = 1'b0;
+        stop_clock();
         #2ns;
         pd = 1'b1;
         #1ps;
@@ -278,7 +281,7 @@ module seq_tb;
         clock_on = 1'b1;
         power_down(4);
 
-        // exact unmute clock
+        // exact clamped edges
         foreach (wake_cases[i]) begin
             wake_cycles = 8'(wake_cases[i]);
             release_pd();

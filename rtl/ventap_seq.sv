@@ -35,10 +35,12 @@ module ventap_seq #(
         else                                           boost_cycles = wake_cycles;
     end
 
-    // states of a normal wake
+    // states on a wake's path
     assign synced = &release_sync;
     assign awake  = started && !boost && !muted && settled && count == '0 && synced;
 
+    // a count that no wake loads in its phase is as inconsistent as a wrong
+    // flag, so a flip-flop state from power-up off that path restarts the wake
     always_comb begin
         if (!started)
             consistent = !boost && muted && !settled;
@@ -55,11 +57,15 @@ module ventap_seq #(
     // ready rises on the one edge that sets settled, while every other term
     // of awake has been steady for a clock; pd only moves terms toward low
     assign ready = awake;
-    assign sleep = !started;
-    assign mute  = muted || !started;
 
-    // the clock runs in every state but the awake one, so a flip-flop state
-    // from power-up that is not on a wake's path goes back to the start
+    // drivers leave power-down on the clock that starts boost, so the
+    // bias block holds the kick replica on the line across their release
+    assign sleep = !started;
+
+    // held muted while the drivers sleep, also from a power-up state
+    assign mute = muted || !started;
+
+    // the clock stops only when awake, and pd restarts it
     ventap_seq_clock_gate clock_gate (
         .clk      (clk),
         .enable   (!awake),
