@@ -1,14 +1,14 @@
 idle rail current of the sequencer's gate netlist after ready, and of its clock gate alone
-* copy a is the whole gate netlist, released after one period with
-* wake_cycles of 0 as the stream bench did, so it is ready and has gated its
-* clock 29 periods later; copy b is the kit's clock-gate cell alone, disabled,
+* copy a is the whole gate netlist, released after one period with the pins
+* at 0, which the sequencer clamps to its least wake_cycles, so it is ready
+* and has gated its clock about 93 periods later; copy b is the kit's clock-gate cell alone, disabled,
 * as the stream bench now holds it. Each copy has its own rail source
 
 .include build/ventap_seq_gates.spice
 
 .param period=3.90625n edge=50p
-.csparam record_start={40*period}
-.csparam stop={72*period}
+.csparam record_start={104*period}
+.csparam stop={136*period}
 .csparam vdd_half={vdd/2}
 
 vclk clk_src 0 pulse(0 {vdd} {period/2} {edge} {edge} {period/2-edge} {period})

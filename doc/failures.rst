@@ -768,7 +768,11 @@ The rest of the gate netlist was measured once with the ``seq_idle`` bench
 clock periods 40 to 72. The whole netlist, released with wake_cycles of 0 and
 ready at 115.8 ns, drew 2.980 uA, and the clock-gate cell alone, disabled,
 drew 2.942 uA. The idle netlist therefore leaks 0.038 uA (0.05 uW), which
-``power_mw`` no longer counts. The stream run's rail current fell by 0.005 uA
+``power_mw`` no longer counts. The sequencer with the clamp and the power-up
+recovery has 14 flip-flops instead of 23; with the pins at 0, now clamped to
+64, it was ready at 366.1 ns, and averaged over periods 104 to 136 it drew
+2.959 uA against 2.926 uA for the gate cell, a leak of 0.034 uA (the same
+bench with its window moved, revision 62417b8). The stream run's rail current fell by 0.005 uA
 of 953.6 uA.
 
 The taps bench reads 25 static states from one transient. Three static
