@@ -25,6 +25,11 @@ xattachboost held boost vb vss sg13_lv_nmos w=2u l=0.13u
 + as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xreplica sleep held sleep vss sg13_lv_nmos w={replica_w} l=0.35u m=16
 + as={3e-7*replica_w} ad={3e-7*replica_w} ps={2*replica_w+6e-7} pd={2*replica_w+6e-7}
+* holds the gate on the line while unmuted; left floating through a packet
+* it leaks toward sleep by 60 to 220 mV a millisecond through its own gate
+* oxide, and pd then shares that charge with the line
+xattachunmute held unmute vb vss sg13_lv_nmos w=0.3u l=0.13u
++ as=0.09p ad=0.09p ps=1.2u pd=1.2u
 
 * unmute step: every unit's common-source node falls as its current leaves
 * the switch pair for one switch, and the cascodes and the falling switch-gate
