@@ -146,7 +146,7 @@ run times and those of earlier landings are in "Run time".
 | `clk` | in | 256 MHz sample clock, CMOS levels |
 | `din` | in | delta-sigma bit, sampled on the rising edge of `clk` |
 | `pd` | in | power-down, high; asynchronous assertion, release synchronized in the IP |
-| `wake_cycles[7:0]` | in | boost length in clocks, static while `pd` is released |
+| `wake_cycles[7:0]` | in | boost length in clocks, clamped to 64 to 224, static while `pd` is released |
 | `iref` | in | 10 uA reference current into the pin |
 | `outp`, `outn` | out | differential output across the internal 1.56 kohm rppd loads to `vdd`, for a next stage of about 1 pF a side; both fall toward `vss` while `pd` is high |
 | `ready` | out | high once the output has settled after a release of `pd` |
@@ -154,8 +154,9 @@ run times and those of earlier landings are in "Run time".
 | Condition | Value |
 |---|---|
 | Supply and temperature | 1.08 to 1.32 V, -20 to 85 C |
-| wake_cycles | 96 by default, 64 at least |
-| Time in power-down before a release | 0.4 us at least |
+| wake_cycles | 96 by default; the sequencer clamps the pins to 64 to 224 |
+| Time in power-down before a release | 0.4 us at least, after a packet of any length |
+| pd at power-up | high while vdd ramps, and for at least 2 us after vdd is within its range |
 | Output full scale | 300 uA a side, about 480 mV differential with all ones at tt |
 
 Power-down draws at most 2 uA, with the clock stopped and the reference left on. Data before
@@ -187,18 +188,48 @@ and raises boost for wake_cycles clocks. While pd or boost is high the bias bloc
 kick replica on the gate line, 16 short devices whose channels form as sleep falls and take
 back the kick's charge, and boost's end detaches it again. Two clocks later mute falls. A
 small capacitor driven by the inverted mute puts back the charge that the unmute edge takes
-from the line. ready rises 24 clocks (settle_cycles) after unmute, and the sequencer then
+from the line, and a minimum nmos on the same node ties the replica's gate to the line until
+the next power-down. ready rises 24 clocks (settle_cycles) after unmute, and the sequencer then
 gates its own clock.
+
+The sequencer clamps the wake_cycles that it uses (W below) to 64 to 224, the RTL parameters
+`MIN_WAKE_CYCLES` and `MAX_WAKE_CYCLES`. Pins below 64, 0 included, boost for 64 clocks, and
+pins above 224 boost for 224, so ready never comes later than 254 clocks (0.992 us) after
+release.
 
 | Event | Clocks after the release of pd |
 |---|---|
 | drivers released, boost rises | 3 |
-| boost falls | wake_cycles + 3 (no boost for 0) |
-| unmute (mute falls) | wake_cycles + 5 |
-| ready rises | wake_cycles + 29 |
+| boost falls | W + 3 |
+| unmute (mute falls) | W + 5 |
+| ready rises | W + 29 |
 
 Each count has one clock of uncertainty from the synchronizer. At 256 MHz and the default
-wake_cycles of 96, unmute comes 0.39 us and ready 0.49 us after release.
+wake_cycles of 96, unmute comes 0.39 us and ready 0.49 us after release. The sequencer bench
+asserts these clocks exactly at pins of 0, 1, 20, 63, 64, 65, 223, 224, 225, 240 and 255 (CI
+run, `seq`, Icarus). The wake bench with the pins at 0 (`signoff sim signoff/ventap.toml wake
+--corner tt --at wake_cycles=0`, revision 9081b82, extracted) boosted for 64 clocks, unmuted
+0.268 us and raised ready 0.361 us after release, 50.6 ns after the output's last entry into
+its band.
+
+### Power-up
+
+pd is the sequencer's only reset, so its flip-flops may power up in any state while pd is
+low. `ready` is decoded from the whole awake state (started, unmuted, settled, no boost, the
+count at zero and the synchronizer full), and the clock gate runs whenever that state does not
+hold. Any other state that no wake passes through (a wrong mix of flags, or a count out of its
+phase's range) is sent back to the start of a wake on the next clock, and mute is forced high
+while the drivers sleep. The sequencer bench starts from 256 power-up states with pd low,
+every combination of the six single-bit flip-flops with the count at 0, 1, 128 and 255. None
+shows ready while muted, asleep or boosted, or unmutes while asleep. 248 release the drivers
+within four clocks and raise ready at the exact clock of a wake, seven finish a wake already
+under way (ready at most 254 clocks after power-up), and one is the awake state itself.
+
+That last state, and a wake already under way, cannot be told from a real one: the output
+would then be called ready without an honest boost behind it. pd must therefore be high while
+vdd ramps and stay high until vdd is within its range and at least 2 us have passed, the time
+that the wake bench's lead-in shows for the gate line to come up from 0 V with pd high. The
+clock may run or be stopped meanwhile.
 
 The kick bench (`benches/kick.sp`) holds the drivers, bias, array and loads without the delay
 line, with two copies of the circuit, one with boost for 96 clocks and one with boost held
