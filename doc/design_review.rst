@@ -326,44 +326,61 @@ of its stream waveform.
        ready came before the band, and at 241 and up unmute alone comes
        0.96 us or more after release.
      - high
-     - open: the sequencer is to clamp the value that it uses to the range
-       that the wake bench shows honest and within 1 us at every corner.
-     - sequencer bench cases at 0, the minimum, the maximum and 255 (to be
-       added)
+     - done: the sequencer clamps the value that it uses to 64 to 224
+       (``MIN_WAKE_CYCLES``, ``MAX_WAKE_CYCLES``), so ready comes at most
+       254 clocks (0.992 us) after release. With the pins at 0 the wake
+       bench at tt boosted for 64 clocks and raised ready 50.6 ns after the
+       band (revision 9081b82).
+     - sequencer bench: exact clamped edges at 0, 1, 63, 64, 65, 223, 224,
+       225 and 255 (``seq``, CI); ``wake`` at tt with the pins at 0
    * - R30
      - The replica's charge does not follow the supply as the units' kick
        does. The crossed runs left -16.4 mV (ss, 1.32 V, -20 C) and 11.1 mV
        (ff, 1.08 V, 85 C) 20 ns after release, and the wake bench never ran
        at a crossing.
      - medium
-     - open: the wake bench is to run at the minimum wake_cycles at those
-       two crossings, and the minimum or the replica follows.
-     - ``make crossed`` with the wake bench (to be added)
+     - done: at 64 the wake bench left ready 74.8 ns (ss, 1.32 V, -20 C)
+       and 79.0 ns (ff, 1.08 V, 85 C) after the band, so the minimum stays
+       at 64, set by ss_cold (12.7 ns).
+     - ``make crossed``, which runs the wake bench at ``MIN_WAKE_CYCLES``
+       at those two crossings
    * - R31
      - The replica's gate (``held``, about 1.5 pF of thin oxide) floats for
        the whole packet, and gate tunnelling can move it by tens of mV over
        0.1 to 2 ms. The minimum power-down time was shown only after a
        0.32 us awake phase.
      - medium
-     - open: a block bench with a 1 ms awake phase, then the minimum
-       power-down time and a release, sets the fix or the minimum.
-     - block bench at ss_cold and ff_hot (to be added)
+     - done: over 1 ms it leaked by 59 to 220 mV and left the line 1.04,
+       1.53 and -4.04 mV off at a release 0.4 us after pd. A minimum nmos
+       driven by the inverted mute now ties it to the line from unmute to
+       power-down, which restores the short-awake figures (0.21, 2.84 and
+       -0.68 mV, within 0.5 mV after 207, 337 and 349 ns), so the minimum
+       power-down time stays 0.4 us.
+     - ``release`` bench with the rows ``rewake_settled`` and
+       ``replica_on_line`` at every corner (CI)
    * - R32
      - The impulse tail (0.16 mV in periods 24 to 27 at ff_hot) says that
        the gate line moves with each transition, so the gain follows the
        transition density that the signal modulates.
      - medium
-     - open: a bench of two streams of equal mean and different density is
-       to print ``density_gain_ppm`` for the model.
-     - density bench at every corner (to be added)
+     - open: the gain does follow the density (``density_gain_ppm`` -7,666
+       at tt, +2,818 at ss_cold, -18,501 at ff_hot), which costs the -6 dBFS
+       tone 67.5 dB of SNDR at tt by estimate. The gate line is not the
+       cause (it moves by under 0.1 mV per transition a clock); the charge
+       per transition that grows with the output level is, the same term
+       as R36, whose cure it waits for.
+     - ``density`` bench at every corner, outside CI
    * - R33
      - pd is the sequencer's only reset and its clock gate is enabled by
        ``!ready``, so flip-flops that power up with ready and mute high
        gate the clock at once and the IP stays muted until pd is pulsed.
      - high
-     - open: an enable that also holds while muted or asleep, and a
-       datasheet rule for pd while vdd ramps.
-     - sequencer bench cases from each power-up state (to be added)
+     - done: ready is decoded from the whole awake state, the clock runs
+       whenever that state does not hold, any state off a wake's path
+       restarts the wake, and mute is forced while the drivers sleep. The
+       awake state itself cannot be told from a real one, so the datasheet
+       requires pd high while vdd ramps and for 2 us after.
+     - sequencer bench: 256 power-up states with pd low (``seq``, CI)
    * - R34
      - The clean-clone CI run of revision 259bc24 took 195 minutes of
        simulation CPU, and 119 minutes pinned to two cores against CI's

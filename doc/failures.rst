@@ -997,3 +997,65 @@ two thirds of a run. Scaled from the same load, 30 seeds take about 16 CPU
 minutes on an idle machine, against 28 before, and miss the aim of 10. The
 reading at 4 us is closer to the operating points (41.2232 dB on seed 1, within
 3e-5 of the largest tap for every tap) than the reading at 0.4 us (1.8e-4).
+
+Sequencer locked by its power-up state
+--------------------------------------
+
+pd was the sequencer's only reset, and its clock gate was enabled by the
+inverted ready register. Flip-flops that powered up with ready and mute both
+high stopped the clock at once, and the IP stayed muted with ready high until
+pd was pulsed. The wake_cycles pins were used as given, so at 0 the replica
+was never attached and above 240 ready came after 1 us.
+
+The sequencer now clamps the pins to 64 to 224, decodes ready from the whole
+awake state and runs its clock whenever that state does not hold, and any
+state off a wake's path restarts the wake. The clamp and the consistency
+check must come from the same parameters: with a clamp limit one above the
+maximum, a loaded count fails the check and the wake restarts forever, which
+the sequencer bench's case at the maximum plus one catches. In the bench
+itself, declarations with initializers inside an initial block are set once
+at time zero, so the first power-up loop ran one state 256 times until its
+variables were assigned explicitly.
+
+Replica gate drifting through a packet
+--------------------------------------
+
+The kick replica's gate floated for the whole packet. Over 1 ms with the
+clock stopped it leaked toward ``sleep`` through its own oxide by 127 mV
+(tt), 59 mV (ss_cold) and 220 mV (ff_hot), and pd shared that charge with the
+line, which was 1.04, 1.53 and -4.04 mV off at a release 0.4 us later and
+settled 45 ns later than after a short awake phase at ss_cold (release bench,
+revision 0152edb). A minimum nmos driven by the inverted mute now ties the
+gate to the line from unmute to power-down, which restores the short-awake
+figures, and moved the wake at ss_cold by under 1 ns.
+
+The kick bench could not give these figures. On the present circuit it does
+not finish within its 60 minutes at tt or ff_hot, and its operating point
+failed at ss_cold before the hold was added. The release bench runs the same
+circuit as the kick bench's boosted copy in 1.2 to 1.9 CPU minutes a corner,
+because it takes the packet with a 2 us step limit and reruns the power-down
+and the second release from the awake operating point with a 1 ns step limit,
+the replica's gate held at the packet's end value while that point is found.
+ngspice carries only six significant digits through ``$&`` substitutions, so
+a stop time of 32.5 clocks ended 0.1 ps early; the density bench stops a
+quarter clock past its last window.
+
+Gain that follows the transition density
+----------------------------------------
+
+The density bench finds a gain that changes by -7,666 ppm (tt), +2,818 ppm
+(ss_cold) and -18,501 ppm (ff_hot) per transition a clock between streams of
+the same level, after the zero-level streams of the same densities are taken
+off. Repeating the runs with every stream's complement gives -20,428 to
+-28,644 ppm, so a term even in the level is mixed in; the part odd in the
+level is -8,850 to -23,580 ppm. The gate line is not the cause, since its
+settled level moves by only -17 to +74 uV per transition a clock. The term is
+the charge per transition that grows with the output level, the same as the
+edge bench's asymmetry at 96 units of code (the -3.8 uA per transition a
+clock at zero level at tt is about 50 ps a transition). By the project's
+modulator at -6 dBFS, -7,670 ppm alone gives 67.5 dB of SNDR in 1 MHz against
+70 dB, which needs about 5,000 ppm or less. It waits for the asymmetry's
+cure. Extrapolating the line's settling over 32 clocks failed once the
+replica's gate was held, because the line then recovers with two time
+constants; 64 clocks keep the extrapolation's spread within 16 ppm, except
+992 ppm for the complement run at ss_cold.

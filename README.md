@@ -80,6 +80,28 @@ back, and the asymmetry and pattern-spread rows stay open with the figures of bo
 (design failures, "Rise-fall asymmetry and neighbour-dependent timing" and "Shielded data lines
 over the active-power limit").
 
+The gain also follows the transition density. The density bench (`benches/density.sp`,
+outside CI at 5.5 to 7.4 CPU minutes a corner) drives every tap directly with repeating streams
+of the same level and 0.5 or 0.25 transitions a clock (1110 and 11111100), and the same two
+densities at zero level (1100 and 11110000), and averages the output over whole windows of
+eight clocks:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| `density_gain_ppm`, gain change per transition a clock | -7,666 | +2,818 | -18,501 |
+| same, complement streams (`--at invert=1`) | -22,660 | -20,428 | -28,644 |
+| part odd in level, both polarities | -15,180 | -8,850 | -23,580 |
+| `density_offset_ua`, output per transition a clock at zero level | -3.823 uA | -4.138 uA | -3.526 uA |
+
+The figures are from `signoff sim signoff/ventap.toml density --corner CORNER` at revision
+8b0dffc (extracted). The gate line is not the cause: its settled level moves by only -17 to
++74 uV per transition a clock. The term is the same charge per transition that grows with the
+output level as the asymmetry above (the -3.8 uA at tt is about 50 ps per transition). A gain
+term of -7,670 ppm alone costs the -6 dBFS tone 67.5 dB of SNDR in 1 MHz, and the odd part at
+tt 61.9 dB, against the specification's 70 dB (`python3 -m ventap.density PPM`, the project's
+modulator); 70 dB needs about 5,000 ppm or less. It is open with the asymmetry, whose cure it
+waits for.
+
 ### Planted faults and crossed corners
 
 The planted fault that leaves the load header on in power-down raises the array leakage to
@@ -234,7 +256,11 @@ clock may run or be stopped meanwhile.
 The kick bench (`benches/kick.sp`) holds the drivers, bias, array and loads without the delay
 line, with two copies of the circuit, one with boost for 96 clocks and one with boost held
 low. It has no row, so CI does not run it. The figures below are from
-`signoff sim signoff/ventap.toml kick --corner CORNER` at revision a0912c3 (extracted array):
+`signoff sim signoff/ventap.toml kick --corner CORNER` at revision a0912c3 (extracted array),
+before the load header and the replica's hold while unmuted. On the present circuit the bench
+no longer finishes within its 60 minutes at tt or ff_hot, and its operating point failed at
+ss_cold before the hold was added, so the table was not refreshed (the release bench below
+covers the re-wake, and the open list carries the kick bench):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -270,8 +296,38 @@ rise before the output has settled. The lowest wake_cycles shown honest at every
 set by ss_cold, and the datasheet gives it as the minimum. Values between 48 and 64 were not
 run. The header left that choice as it was (ready 11.4 ns after the band at 64 and ss_cold).
 The default of 96 keeps 32 clocks over it, and ready at least 42 ns after the band at every
-corner. The shortest power-down time shown is 0.4 us, after which a release starts
-from a line within 2.9 mV of its settled value and settles as a first release does.
+corner. With the replica's gate held while unmuted, the same bench at ss_cold gave 0.349 us /
+12.7 ns at 64 and 0.411 us / 75.2 ns at 96 (`signoff sim ... wake --corner ss_cold`, revision
+8e82761, extracted).
+
+At the two crossings where the replica follows the supply least well, the wake bench at 64
+gave 0.287 us / 74.8 ns (ss at 1.32 V and -20 C) and 0.282 us / 79.0 ns (ff at 1.08 V and
+85 C), so the minimum stays at 64 and is set by ss_cold (`make crossed`, revision 696e75f,
+before the hold, extracted; the table is in "Crossed corners").
+
+### A release after a long packet
+
+While the IP is awake nothing drives the replica's gate except the minimum nmos that ties it
+to the line from unmute to the next power-down. Left floating, it leaked toward `sleep` through
+its own oxide by 127 mV (tt), 59 mV (ss_cold) and 220 mV (ff_hot) over a 1 ms packet, and pd
+then shared that charge with the line. The release bench (`benches/release.sp`) runs the
+drivers, bias, array and loads through a wake, a 1 ms packet with the clock stopped, the
+shortest power-down time of 0.4 us and a second release:
+
+| Line at the second release / within 0.5 mV after it | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| after a short awake phase, gate floating | 0.20 mV / 208 ns | 2.80 mV / 338 ns | -0.69 mV / 349 ns |
+| after 1 ms, gate floating | -1.04 mV / 239 ns | 1.53 mV / 383 ns | -4.04 mV / 296 ns |
+| after 1 ms, gate held while unmuted | 0.21 mV / 207 ns | 2.84 mV / 337 ns | -0.68 mV / 349 ns |
+
+The figures are from `signoff sim signoff/ventap.toml release --corner CORNER` at revisions
+0152edb (floating) and 8e82761 (held), extracted; the short-awake row is a copy of the same
+deck with a 0.25 us awake phase. With the hold the gate sits within 0.05 mV of the line at
+the end of the packet, and a half-size step limit moves the figures by under 0.5 ns. Two rows
+of the project's own hold this in CI: `rewake_settled` (the line within 0.5 mV of its final
+value at most 400 ns after the second release, no later than a first wake's line at ss_cold)
+and `replica_on_line` (the gate within 2 mV of the line at the end of the packet). The minimum
+power-down time of 0.4 us therefore holds after a packet of any length.
 
 The tap weights are integers, symmetric and non-negative, and sum to exactly 192:
 
