@@ -60,20 +60,33 @@ demo: all
 	$(PYTHON) -m benches.plot_stream build/signoff/ventap.sim.stream/spec/stream/tt doc/stream_spectrum_tt.png
 
 # crossed corners, run once outside CI: each block's shortest bench at every
-# crossing, three runs at a time. A run that fails still leaves its output,
-# and its missing figures count as misses in the table.
+# crossing, three runs at a time, and the wake bench at the sequencer's least
+# wake_cycles at the two crossings where the kick replica leaves the largest
+# residue. A run that fails still leaves its output, and its missing figures
+# count as misses in the table.
 CROSSINGS := sf fs ss_cold_1v32 ff_hot_1v08 ss_cold_bcs ff_hot_wcs
-CROSSED_RUNS := $(foreach bench,impulse pd skew kick,$(foreach corner,$(CROSSINGS),build/crossed/$(bench)/$(corner).out))
+CROSSED_RUNS := build/crossed/wake/ss_cold_1v32.out build/crossed/wake/ff_hot_1v08.out \
+	$(foreach bench,impulse pd skew kick,$(foreach corner,$(CROSSINGS),build/crossed/$(bench)/$(corner).out))
 REVISION = { git rev-parse --short HEAD; git status --porcelain -- cells benches ventap signoff corners | grep -q . && echo with uncommitted changes || true; }
+
+# make crossed MIN_WAKE_CYCLES=N runs the wake at N instead, and the table
+# then says that the value was not read from the RTL
+MIN_WAKE_CYCLES = $(or $(shell $(PYTHON) -m ventap.crossed --min-wake-cycles rtl/ventap_seq.sv),$(error MIN_WAKE_CYCLES could not be read from rtl/ventap_seq.sv))
 
 crossed: all
 	rm -rf build/crossed
 	mkdir -p build/crossed
 	$(REVISION) > build/crossed/revision
+	echo "$(MIN_WAKE_CYCLES) $(origin MIN_WAKE_CYCLES)" > build/crossed/wake_cycles
 	$(MAKE) -j3 crossed-runs
 	$(PYTHON) -m ventap.crossed corners/crossed.toml build/crossed doc/crossed_corners.rst
 
 crossed-runs: $(CROSSED_RUNS)
+
+build/crossed/wake/%.out:
+	mkdir -p $(@D)
+	-/usr/bin/time -f "%U %S %e" -o build/crossed/wake/$*.time signoff sim corners/crossed.toml \
+		wake --corner $* --at wake_cycles=$(MIN_WAKE_CYCLES) --out build/crossed/wake/$* > $@ 2>&1
 
 build/crossed/%.out:
 	mkdir -p $(@D)

@@ -3,7 +3,12 @@
     python3 -m ventap.crossed corners/crossed.toml build/crossed doc/crossed_corners.rst
 
 Each run's printed output is read from RUNS/BENCH/CORNER.out, its CPU time
-from RUNS/BENCH/CORNER.time and the revision from RUNS/revision."""
+from RUNS/BENCH/CORNER.time, the revision from RUNS/revision and the wake
+bench's wake_cycles from RUNS/wake_cycles.
+
+    python3 -m ventap.crossed --min-wake-cycles rtl/ventap_seq.sv
+
+prints the sequencer's MIN_WAKE_CYCLES, or fails when the RTL does not set it."""
 
 import math
 import re
@@ -11,10 +16,14 @@ import sys
 import tomllib
 from pathlib import Path
 
-BENCHES = ["impulse", "kick", "pd", "skew"]
+BENCHES = ["impulse", "kick", "pd", "skew", "wake"]
+
+# a wake run costs about 15 CPU minutes, so the wake bench runs only at the
+# two crossings where the kick replica leaves the largest residue
+ONLY_AT = {"wake": ("ss_cold_1v32", "ff_hot_1v08")}
 
 # figures of the table, in order, with the budgets of the architecture's
-# budgets table and operation section; limits come from the locked rows
+# budgets table and operation section; limits come from the sign-off rows
 FIGURES = [
     ("impulse", "stopband_db", "dB", {"min": 42}),
     ("impulse", "fullscale_ua", "uA", {}),
@@ -28,19 +37,25 @@ FIGURES = [
     ("skew", "skew_rms_ps", "ps", {"max": 5}),
     ("skew", "skew_rising_rms_ps", "ps", {}),
     ("skew", "skew_falling_rms_ps", "ps", {}),
+    ("wake", "ready_margin_ns", "ns", {}),
+    ("wake", "line_settled_us", "us", {}),
+    ("wake", "time_us", "us", {}),
 ]
 
-FIGURE_LINE = re.compile(r"^(\S+) (\S+): (.*)$")
+FIGURE_LINE = re.compile(r"^(\S+) (\S+?)(?: (\S+)=(\S+))?: (.*)$")
 PAIR = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)=(\S+)$")
 NETLIST = re.compile(r"^Not a sign-off\. (\w+) of ")
 ARRAY_SUBCIRCUIT = re.compile(r"^\.subckt ventap_array\b", re.MULTILINE | re.IGNORECASE)
 
 
-def read_printed(text, bench, corner, failed=False):
+def read_printed(text, bench, corner, failed=False, at=None):
     """Figures, netlist kind and failure message of one `signoff sim` run.
     A run that printed no figure line gives no figures. A figure line that
     cannot be read is an error, unless the run failed: then signoff prints
-    the failure in its place, and that is returned as the message."""
+    the failure in its place, and that is returned as the message. at is
+    the (name, value) of the deck parameter that the run was asked to set,
+    which signoff prints after the corner, and a figure line at another
+    value or without it is an error."""
     figures = {}
     netlist = None
     message = None
@@ -49,16 +64,28 @@ def read_printed(text, bench, corner, failed=False):
         if match and match.group(1) == bench and match.group(2) == corner:
             if figures or message:
                 raise ValueError(f"two figure lines for {bench} at {corner}")
+            _check_at(match.group(3), match.group(4), at, bench, corner)
             try:
-                figures = _read_pairs(match.group(3), bench, corner)
+                figures = _read_pairs(match.group(5), bench, corner)
             except ValueError:
                 if not failed:
                     raise
-                message = match.group(3).split("; see ")[0].strip()
+                message = match.group(5).split("; see ")[0].strip()
         netlist_match = NETLIST.match(line)
         if netlist_match:
             netlist = netlist_match.group(1).lower()
     return figures, netlist, message
+
+
+def _check_at(name, value, at, bench, corner):
+    if at is None:
+        if name is not None:
+            raise ValueError(f"{bench} at {corner} ran with {name}={value}, which was not asked for")
+        return
+    if name != at[0]:
+        raise ValueError(f"{bench} at {corner} did not run with {at[0]} set")
+    if finite_number(value, f"{name} of {bench} at {corner}") != at[1]:
+        raise ValueError(f"{bench} at {corner} ran at {name}={value}, not {at[1]:g}")
 
 
 def array_netlist(cells_text):
@@ -107,6 +134,39 @@ def read_time(text):
     failed = any(line.startswith("Command exited with non-zero status") or
                  line.startswith("Command terminated by signal") for line in lines[:-1])
     return user + system, failed
+
+
+def read_wake_cycles(path):
+    """wake_cycles of the wake runs and the origin of the make variable
+    MIN_WAKE_CYCLES that gave it, as make crossed recorded them."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path} is missing; run make crossed")
+    match = re.match(r"^(\d+) (file|command line|environment|environment override|override)$",
+                     " ".join(path.read_text().split()))
+    if not match:
+        raise ValueError(f"cannot read wake_cycles and its origin in {path}")
+    return int(match.group(1)), match.group(2)
+
+
+MIN_WAKE = re.compile(r"^\s*parameter\s+(?:int\s+(?:unsigned\s+)?)?MIN_WAKE_CYCLES\s*=\s*(.*?)"
+                      r"\s*[,;)]?\s*(?://.*)?$", re.MULTILINE)
+
+
+def min_wake_cycles(rtl_text):
+    """The sequencer's MIN_WAKE_CYCLES, which must be set once, to a
+    decimal number from 1 to 255."""
+    found = MIN_WAKE.findall(rtl_text)
+    if not found:
+        raise ValueError("the RTL sets no parameter MIN_WAKE_CYCLES")
+    if len(found) > 1:
+        raise ValueError(f"the RTL sets MIN_WAKE_CYCLES {len(found)} times")
+    if not re.fullmatch(r"\d+", found[0]):
+        raise ValueError(f"cannot read MIN_WAKE_CYCLES = {found[0]!r} as a decimal number")
+    value = int(found[0])
+    if not 1 <= value <= 255:
+        raise ValueError(f"MIN_WAKE_CYCLES = {value} lies outside the 8-bit wake_cycles range 1 to 255")
+    return value
 
 
 def read_revision(path):
@@ -179,32 +239,59 @@ def bounds_text(bounds, unit):
     return ""
 
 
-def collect(runs, corners):
+def collect(runs, corners, wake_cycles=None):
     """Figures, netlist kinds, CPU seconds and failure messages of every
-    bench at every crossing. A missing output or time file is an error, because the run
-    was not made."""
+    bench at every crossing where it runs. A missing output or time file is
+    an error, because the run was not made. The wake runs must have been
+    made at wake_cycles."""
     runs = Path(runs)
+    for bench, only in ONLY_AT.items():
+        absent = [name for name in only if name not in corners]
+        if absent:
+            raise ValueError(f"{bench} runs at {', '.join(absent)}, which the configuration lacks")
     results = {}
     for corner in corners:
         for bench in BENCHES:
+            if corner not in ONLY_AT.get(bench, [corner]):
+                continue
+            at = None
+            if bench == "wake":
+                if wake_cycles is None:
+                    raise ValueError("the wake runs need their wake_cycles")
+                at = ("wake_cycles", wake_cycles)
             out = runs / bench / f"{corner}.out"
             time = runs / bench / f"{corner}.time"
             for path in (out, time):
                 if not path.is_file():
                     raise ValueError(f"{path} is missing; run make crossed")
             seconds, failed = read_time(time.read_text())
-            figures, netlist, message = read_printed(out.read_text(), bench, corner, failed)
+            figures, netlist, message = read_printed(out.read_text(), bench, corner, failed, at)
             if failed and message is None:
                 message = "the run failed and printed no reason"
-            cells = runs / bench / corner / "spec" / bench / corner / "cells.spice"
-            array = array_netlist(cells.read_text() if cells.is_file() else None)
+            array = array_netlist(_cells_text(runs / bench / corner / "spec" / bench))
             if netlist and array:
                 netlist = f"{netlist}, {array}"
             results[bench, corner] = (figures, netlist, seconds, message)
     return results
 
 
-def render(corners, results, limits, command, revision):
+def _cells_text(folder):
+    # a run with a deck parameter set has its folder named after it too
+    # (ss_cold_1v32_wake_cycles_64.0)
+    found = sorted(folder.glob("*/cells.spice"))
+    if len(found) > 1:
+        raise ValueError(f"{folder} holds {len(found)} runs, one was expected")
+    return found[0].read_text() if found else None
+
+
+def wake_text(wake_cycles, origin):
+    """Where the wake runs' wake_cycles came from, for the table."""
+    if origin == "file":
+        return f"{wake_cycles}, the sequencer's MIN_WAKE_CYCLES in rtl/ventap_seq.sv"
+    return f"{wake_cycles}, given to make as MIN_WAKE_CYCLES ({origin}) and not read from the RTL"
+
+
+def render(corners, results, limits, command, revision, wake):
     names = [corner["name"] for corner in corners]
     lines = [f".. generated by {command}, do not edit", "",
              "Crossed corners", "===============", ""]
@@ -222,13 +309,20 @@ def render(corners, results, limits, command, revision):
                   f"     - {corner['vdd']:g} V", f"     - {corner['temp']:g} C",
                   f"     - {passives}"]
 
-    lines += ["", "A limit is that of the specification's row for the figure, a budget is the",
-              "architecture's. The power-down row is set at ff_hot alone, and every crossing",
-              "is held to its limit here all the same. A figure that a run did not print",
-              "counts as a miss. The kick bench's kick_mv is the gate line's excursion at",
-              "the drivers' release with boost, kick_residue_mv the line 20 ns after the",
-              "release, and kick_mv_noboost the excursion of its second copy, whose boost",
-              "is held low.", "",
+    wake_corners = " and ".join(ONLY_AT["wake"])
+    lines += ["", "A limit is that of the sign-off row for the figure, from the specification or",
+              "the project's own rows, and a budget is the architecture's. The power-down row",
+              "is set at ff_hot alone, and every crossing is held to its limit here all the",
+              "same. A figure that a run did not print counts as a miss. The kick bench's",
+              "kick_mv is the gate line's excursion at the drivers' release with boost,",
+              "kick_residue_mv the line 20 ns after the release, and kick_mv_noboost the",
+              "excursion of its second copy, whose boost is held low.", "",
+              f"The wake bench runs only at {wake_corners}, where the kick",
+              "replica leaves the largest residue, and is marked not run at the other",
+              f"crossings. It runs at wake_cycles {wake_text(*wake)}.",
+              "Its ready_margin_ns is the time from the output's last entry into the 0.5% band",
+              "to ready, and line_settled_us the time from release until the gate line stays",
+              "within 0.5 mV of its final value.", "",
               ".. list-table:: Figures", "   :header-rows: 1", "",
               "   * - Figure", "     - Limit", "     - Budget"]
     lines += [f"     - {name}" for name in names]
@@ -238,6 +332,9 @@ def render(corners, results, limits, command, revision):
         lines += [f"   * - {bench}.{figure}", f"     - {bounds_text(limit, unit)}",
                   f"     - {bounds_text(budget, unit)}"]
         for name in names:
+            if (bench, name) not in results:
+                lines.append("     - not run")
+                continue
             value = results[bench, name][0].get(figure)
             judged = verdict(value, limit, budget)
             if judged in ("miss", "over budget"):
@@ -246,35 +343,62 @@ def render(corners, results, limits, command, revision):
             lines.append(f"     - {shown}, {judged}")
 
     lines += ["", "Each run is ``signoff sim corners/crossed.toml BENCH --corner CROSSING``,",
-              "one bench at one crossing on one core. The netlist column gives what signoff",
-              "printed for the blocks and, for the array, what the run's own netlist holds.", "",
+              "one bench at one crossing on one core, and the wake runs add",
+              "``--at wake_cycles=N``. The netlist column gives what signoff printed for the",
+              "blocks and, for the array, what the run's own netlist holds.", "",
               ".. list-table:: Runs, CPU seconds and netlist", "   :header-rows: 1", "",
               "   * - Bench"]
     lines += [f"     - {name}" for name in names]
     for bench in BENCHES:
         lines.append(f"   * - {bench}")
         for name in names:
+            if (bench, name) not in results:
+                lines.append("     - not run")
+                continue
             _, netlist, seconds, message = results[bench, name]
             state = ", failed" if message else ""
             lines.append(f"     - {seconds:.0f} s, {netlist or 'no netlist printed'}{state}")
     failures = [(bench, name, results[bench, name][3]) for bench in BENCHES for name in names
-                if results[bench, name][3]]
+                if (bench, name) in results and results[bench, name][3]]
     if failures:
         lines += ["", "These runs failed, and signoff printed:", ""]
         lines += [f"- {bench} at {name}: {message}" for bench, name, message in failures]
     return "\n".join(lines) + "\n", misses
 
 
+def merged_limits(*texts):
+    """Limits of the rows of every file, the tighter bound where two rows
+    hold the same figure."""
+    merged = {}
+    for text in texts:
+        for figure, bounds in spec_limits(text).items():
+            held = merged.setdefault(figure, {})
+            if "min" in bounds:
+                held["min"] = max(held.get("min", bounds["min"]), bounds["min"])
+            if "max" in bounds:
+                held["max"] = min(held.get("max", bounds["max"]), bounds["max"])
+    return merged
+
+
 def main(argv):
+    if len(argv) == 3 and argv[1] == "--min-wake-cycles":
+        try:
+            print(min_wake_cycles(Path(argv[2]).read_text()))
+        except (OSError, ValueError) as error:
+            sys.exit(f"{argv[2]}: {error}")
+        return
     if len(argv) != 4:
-        sys.exit("usage: python3 -m ventap.crossed CONFIG RUNS OUTPUT")
+        sys.exit("usage: python3 -m ventap.crossed CONFIG RUNS OUTPUT\n"
+                 "       python3 -m ventap.crossed --min-wake-cycles RTL")
     config, runs, output = argv[1:]
     root = Path(__file__).resolve().parents[1]
     locked = (root / "signoff" / "ventap.limits.toml").read_text()
+    own = (root / "signoff" / "ventap.toml").read_text()
     corners = crossings(Path(config).read_text(), locked)
-    results = collect(runs, [corner["name"] for corner in corners])
+    wake = read_wake_cycles(Path(runs) / "wake_cycles")
+    results = collect(runs, [corner["name"] for corner in corners], wake[0])
     revision = read_revision(Path(runs) / "revision")
-    text, misses = render(corners, results, spec_limits(locked), "make crossed", revision)
+    text, misses = render(corners, results, merged_limits(locked, own), "make crossed", revision, wake)
     Path(output).write_text(text)
     for bench, figure, name, value, judged in misses:
         print(f"{bench}.{figure} at {name}: {value if value is not None else 'none'}, {judged}")
