@@ -1,14 +1,9 @@
-import os
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from ventap.density import STREAMS, stream_statistics
+from tests.post_script import run_post as run_post_script
 
-ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 3.90625e-9
 CLOCKS = 64
 RESISTANCE = 1560.0
@@ -35,11 +30,7 @@ def write_runs(folder, gain_slope, offset_slope, settling=2e-6, played=None, lin
 
 
 def run_post(folder):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    result = subprocess.run([sys.executable, "-m", "benches.density_post"], cwd=ROOT, env=env,
-                            capture_output=True, text=True)
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
-    return result.returncode, {name: float(value) for name, value in figures.items()}
+    return run_post_script("benches.density_post", folder)
 
 
 @pytest.mark.parametrize("gain_slope", [-2e-3, 4e-3])

@@ -1,15 +1,10 @@
-import os
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from test_edge import WEIGHTS, bit_wave
 from ventap.edge import PATTERNS
+from tests.post_script import run_post as run_post_script
 
-ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 3.90625e-9
 STEP = 2e-12
 RESISTANCE = 1500.0
@@ -39,11 +34,7 @@ def write_run(folder, name, rising, falling):
 
 
 def run_post(folder):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD="1.2")
-    result = subprocess.run([sys.executable, "-m", "benches.edge_post"], cwd=ROOT, env=env,
-                            capture_output=True, text=True)
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
-    return result.returncode, {name: float(value) for name, value in figures.items()}
+    return run_post_script("benches.edge_post", folder, SIGNOFF_VDD="1.2")
 
 
 @pytest.mark.parametrize("sign", [1, -1])

@@ -1,14 +1,9 @@
-import os
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from ventap.spectra import taps_stopband_db
+from tests.post_script import run_post as run_post_script
 
-ROOT = Path(__file__).resolve().parents[1]
 WEIGHTS = np.array([0, 0, 0, 1, 2, 4, 7, 10, 14, 17, 20, 21, 21, 20, 17, 14, 10, 7, 4, 2, 1, 0, 0, 0])
 UNIT_V = 2.5e-3
 ZEROS_V = 0.488
@@ -24,11 +19,7 @@ def write_levels(folder, levels, reached=1e-4, stop=1e-4, skip=()):
 
 
 def run_post(folder):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    result = subprocess.run([sys.executable, "-m", "benches.taps_post"], cwd=ROOT, env=env,
-                            capture_output=True, text=True)
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
-    return result.returncode, {name: float(value) for name, value in figures.items()}
+    return run_post_script("benches.taps_post", folder)
 
 
 def test_taps_post_known_answer(tmp_path):
