@@ -385,12 +385,13 @@ def test_merged_limits_keep_the_tighter_bound():
 
 def rtl_with(line):
     # the sequencer's RTL with its own MIN_WAKE_CYCLES, if any, replaced by line
-    text = (ROOT / "rtl" / "ventap_seq.sv").read_text()
-    text = "\n".join(kept for kept in text.splitlines() if "MIN_WAKE_CYCLES" not in kept.split("//")[0]
-                     or "parameter" not in kept)
-    anchor = "parameter int SETTLE_CYCLES = 24"
-    assert anchor in text
-    return text.replace(anchor, anchor + ",\n" + line if line else anchor, 1)
+    lines = [kept for kept in (ROOT / "rtl" / "ventap_seq.sv").read_text().splitlines()
+             if "MIN_WAKE_CYCLES" not in kept.split("//")[0] or "parameter" not in kept]
+    anchor = [number for number, kept in enumerate(lines) if "parameter int SETTLE_CYCLES" in kept]
+    assert len(anchor) == 1
+    if line:
+        lines.insert(anchor[0] + 1, line)
+    return "\n".join(lines) + "\n"
 
 
 @pytest.mark.parametrize("line", ["    parameter int MIN_WAKE_CYCLES = 64",
