@@ -6,13 +6,16 @@ tap currents of the drivers, array, bias and loads at static operating points
 * lets the step grow fast after each edge. Against states of 0.4 us with a
 * 100 ns step limit this moved the stopband by 0.003 to 0.006 dB and took 57%
 * of the CPU (seeds 1 to 4 at tt). trtol=100 with 10 ns edges stopped on a
-* timestep too small, so the post script checks that the run reached its stop
+* timestep too small, so the post script checks that the run reached its stop.
+* Edges are 2 ns because with 1 ns seed 12 stopped on a timestep too small at
+* 36 us once the replica's gate was held to the line while unmuted; with 2 ns
+* every seed ran and the worst stopband stayed 39.78 dB
 
 .include cells/ventap.spice
 
 .option trtol=100
 
-.param state=4u edge=1n
+.param state=4u edge=2n
 .csparam state={state}
 .csparam stop={25*state}
 
