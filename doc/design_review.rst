@@ -326,13 +326,17 @@ of its stream waveform.
        ready came before the band, and at 241 and up unmute alone comes
        0.96 us or more after release.
      - high
-     - done: the sequencer clamps the value that it uses to 64 to 224
+     - done: the sequencer clamps the value that it uses to 64 to 128
        (``MIN_WAKE_CYCLES``, ``MAX_WAKE_CYCLES``), so ready comes at most
-       254 clocks (0.992 us) after release. With the pins at 0 the wake
+       158 clocks (0.617 us) after release. With the pins at 0 the wake
        bench at tt boosted for 64 clocks and raised ready 50.6 ns after the
-       band (revision 9081b82).
-     - sequencer bench: exact clamped edges at 0, 1, 63, 64, 65, 223, 224,
-       225 and 255 (``seq``, CI); ``wake`` at tt with the pins at 0
+       band (revision 9081b82). At ff_hot ready came 9.25 ns after the band
+       at 128 and 2.45 ns before it at 224, because the unmute step outlasts
+       the settle count once the release's residue has gone, so 224 was
+       not kept.
+     - sequencer bench: exact clamped edges at 0, 1, 63, 64, 65, 127, 128,
+       129 and 255 (``seq``); ``wake`` at tt with the pins at 0, and at
+       ff_hot at 128, 160 and 224
    * - R30
      - The replica's charge does not follow the supply as the units' kick
        does. The crossed runs left -16.4 mV (ss, 1.32 V, -20 C) and 11.1 mV

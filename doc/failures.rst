@@ -1007,7 +1007,7 @@ high stopped the clock at once, and the IP stayed muted with ready high until
 pd was pulsed. The wake_cycles pins were used as given, so at 0 the replica
 was never attached and above 240 ready came after 1 us.
 
-The sequencer now clamps the pins to 64 to 224, decodes ready from the whole
+The sequencer now clamps the pins to 64 to 128, decodes ready from the whole
 awake state and runs its clock whenever that state does not hold, and any
 state off a wake's path restarts the wake. The clamp and the consistency
 check must come from the same parameters: with a clamp limit one above the
@@ -1059,3 +1059,25 @@ cure. Extrapolating the line's settling over 32 clocks failed once the
 replica's gate was held, because the line then recovers with two time
 constants; 64 clocks keep the extrapolation's spread within 16 ppm, except
 992 ppm for the complement run at ss_cold.
+
+Ready before the band at long wake_cycles
+-----------------------------------------
+
+The maximum wake_cycles was first set to 224, which keeps ready within 1 us.
+A wake bench with a later stop (a scratch copy of the deck, revision 4c381a8,
+extracted) showed ready 2.45 ns before the output's last entry into its band
+at ff_hot, though 77.5 ns after it at ss_cold. The mute edge throws the line
+to -13.4 mV for about 0.3 ns, and at ff_hot the line is still -0.66 mV off
+when ready rises 94 ns after unmute. At short wake_cycles the positive residue
+of the release is still on the line and partly offsets that step, so the
+margin shrinks as wake_cycles grows (41.7 ns at 96, 9.25 ns at 128, 1.99 ns at
+160) and then no longer depends on it. The maximum is now 128. A longer
+settle_cycles, with a lower maximum to stay within 1 us, or a smaller unmute
+step would widen the range.
+
+The kick bench no longer finishes at the crossings either (``make crossed``
+at 696e75f): it timed out after 60 minutes at sf, fs, ff_hot_1v08 and
+ff_hot_wcs, where it took 4 to 13 minutes at 7414d61, and its operating point
+failed on KLU at ss_cold_1v32 and ss_cold_bcs. The load header, which leaves
+the outputs floating toward vss in power-down, is the likely cause and was not
+confirmed.

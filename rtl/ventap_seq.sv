@@ -3,7 +3,7 @@
 module ventap_seq #(
     parameter int SETTLE_CYCLES = 24,
     parameter int MIN_WAKE_CYCLES = 64,
-    parameter int MAX_WAKE_CYCLES = 224
+    parameter int MAX_WAKE_CYCLES = 128
 ) (
     input  logic       clk,
     input  logic       pd,

@@ -168,7 +168,7 @@ run times and those of earlier landings are in "Run time".
 | `clk` | in | 256 MHz sample clock, CMOS levels |
 | `din` | in | delta-sigma bit, sampled on the rising edge of `clk` |
 | `pd` | in | power-down, high; asynchronous assertion, release synchronized in the IP |
-| `wake_cycles[7:0]` | in | boost length in clocks, clamped to 64 to 224, static while `pd` is released |
+| `wake_cycles[7:0]` | in | boost length in clocks, clamped to 64 to 128, static while `pd` is released |
 | `iref` | in | 10 uA reference current into the pin |
 | `outp`, `outn` | out | differential output across the internal 1.56 kohm rppd loads to `vdd`, for a next stage of about 1 pF a side; both fall toward `vss` while `pd` is high |
 | `ready` | out | high once the output has settled after a release of `pd` |
@@ -176,7 +176,7 @@ run times and those of earlier landings are in "Run time".
 | Condition | Value |
 |---|---|
 | Supply and temperature | 1.08 to 1.32 V, -20 to 85 C |
-| wake_cycles | 96 by default; the sequencer clamps the pins to 64 to 224 |
+| wake_cycles | 96 by default; the sequencer clamps the pins to 64 to 128 |
 | Time in power-down before a release | 0.4 us at least, after a packet of any length |
 | pd at power-up | high while vdd ramps, and for at least 2 us after vdd is within its range |
 | Output full scale | 300 uA a side, about 480 mV differential with all ones at tt |
@@ -214,9 +214,9 @@ from the line, and a minimum nmos on the same node ties the replica's gate to th
 the next power-down. ready rises 24 clocks (settle_cycles) after unmute, and the sequencer then
 gates its own clock.
 
-The sequencer clamps the wake_cycles that it uses (W below) to 64 to 224, the RTL parameters
+The sequencer clamps the wake_cycles that it uses (W below) to 64 to 128, the RTL parameters
 `MIN_WAKE_CYCLES` and `MAX_WAKE_CYCLES`. Pins below 64, 0 included, boost for 64 clocks, and
-pins above 224 boost for 224, so ready never comes later than 254 clocks (0.992 us) after
+pins above 128 boost for 128, so ready never comes later than 158 clocks (0.617 us) after
 release.
 
 | Event | Clocks after the release of pd |
@@ -228,8 +228,8 @@ release.
 
 Each count has one clock of uncertainty from the synchronizer. At 256 MHz and the default
 wake_cycles of 96, unmute comes 0.39 us and ready 0.49 us after release. The sequencer bench
-asserts these clocks exactly at pins of 0, 1, 20, 63, 64, 65, 223, 224, 225, 240 and 255 (CI
-run, `seq`, Icarus). The wake bench with the pins at 0 (`signoff sim signoff/ventap.toml wake
+asserts these clocks exactly at pins of 0, 1, 20, 63, 64, 65, 127, 128, 129, 240 and 255
+(`sh benches/seq.sh`, Icarus, on the final revision). The wake bench with the pins at 0 (`signoff sim signoff/ventap.toml wake
 --corner tt --at wake_cycles=0`, revision 9081b82, extracted) boosted for 64 clocks, unmuted
 0.268 us and raised ready 0.361 us after release, 50.6 ns after the output's last entry into
 its band.
@@ -242,10 +242,10 @@ count at zero and the synchronizer full), and the clock gate runs whenever that 
 hold. Any other state that no wake passes through (a wrong mix of flags, or a count out of its
 phase's range) is sent back to the start of a wake on the next clock, and mute is forced high
 while the drivers sleep. The sequencer bench starts from 256 power-up states with pd low,
-every combination of the six single-bit flip-flops with the count at 0, 1, 128 and 255. None
-shows ready while muted, asleep or boosted, or unmutes while asleep. 248 release the drivers
-within four clocks and raise ready at the exact clock of a wake, seven finish a wake already
-under way (ready at most 254 clocks after power-up), and one is the awake state itself.
+every combination of the six single-bit flip-flops with the seven-bit count at 0, 1, 64 and
+127. None shows ready while muted, asleep or boosted, or unmutes while asleep. 247 release the
+drivers within four clocks and raise ready at the exact clock of a wake, eight finish a wake
+already under way (ready at most 158 clocks after power-up), and one is the awake state itself.
 
 That last state, and a wake already under way, cannot be told from a real one: the output
 would then be called ready without an honest boost behind it. pd must therefore be high while
@@ -299,6 +299,14 @@ The default of 96 keeps 32 clocks over it, and ready at least 42 ns after the ba
 corner. With the replica's gate held while unmuted, the same bench at ss_cold gave 0.349 us /
 12.7 ns at 64 and 0.411 us / 75.2 ns at 96 (`signoff sim ... wake --corner ss_cold`, revision
 8e82761, extracted).
+
+The top of the range is set by ff_hot. There the mute edge throws the line to -13.4 mV for a
+moment, and at long wake_cycles, once the release's residue has died away, the line is still
+-0.66 mV off when ready rises 94 ns after unmute. With a later stop (a scratch copy of the
+deck ending 0.9 to 1.25 us after release, revision 4c381a8, before the replica's hold,
+extracted) ready came 9.25 ns after the band at 128, 1.99 ns at 160 and 2.45 ns before it at
+224, where ss_cold gave 77.5 ns. The sequencer therefore stops at 128. A longer settle_cycles
+or a smaller unmute step would open the range again.
 
 At the two crossings where the replica follows the supply least well, the wake bench at 64
 gave 0.287 us / 74.8 ns (ss at 1.32 V and -20 C) and 0.282 us / 79.0 ns (ff at 1.08 V and
