@@ -111,10 +111,12 @@ that driver draws nothing there, and the pd bench gives 1.697 uA with it (CI run
 stays in the configuration and in `signoff/pending` as an open miss. The planted layout fault
 for the linearity rows left with the shielded drawing and is listed as open.
 
-At the six crossed corners (`make crossed` at revision 7414d61, the present array before the
-load header, outside CI) the stopband stayed at 43.8 to 46.6 dB and the full-scale current at
-297.8 to 308.4 uA. The table is in "Crossed corners", and it has not been rerun with the load
-header or the present benches.
+At the six crossed corners (`make crossed MIN_WAKE_CYCLES=64` at revision 696e75f, with the
+load header but before the sequencer's clamp and the replica's hold, outside CI) the stopband
+stayed at 43.8 to 46.6 dB and the full-scale current at 297.7 to 308.2 uA, and the wake at the
+least wake_cycles left ready 74.8 ns (ss at 1.32 V, -20 C) and 79.0 ns (ff at 1.08 V, 85 C)
+after the band. The pd bench found no operating point at three crossings, and the kick bench
+gave no figure at any (both are on the open list). The table is in "Crossed corners".
 
 ![Output spectrum of the stream run](doc/stream_spectrum_tt.png)
 
