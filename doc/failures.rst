@@ -1081,3 +1081,10 @@ ff_hot_wcs, where it took 4 to 13 minutes at 7414d61, and its operating point
 failed on KLU at ss_cold_1v32 and ss_cold_bcs. The load header, which leaves
 the outputs floating toward vss in power-down, is the likely cause and was not
 confirmed.
+
+The sequencer's count was first sized to the maximum, seven bits for 128.
+With that gate netlist the pd bench's operating point fell back to a transient
+at ff_hot (CI run of 540a17e), where the 8-bit netlist of the 224 maximum had
+given 1.411 uA. The count is now eight bits, as wide as the pins, and the pd
+bench gives 1.340 uA (``signoff sim ... pd --corner ff_hot`` on that netlist).
+The pd bench's operating point stays fragile (the ``pd_ss_op`` entry).

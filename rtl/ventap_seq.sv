@@ -14,8 +14,9 @@ module ventap_seq #(
     output logic       ready
 );
 
-    localparam int COUNT_LIMIT = MAX_WAKE_CYCLES > SETTLE_CYCLES ? MAX_WAKE_CYCLES : SETTLE_CYCLES;
-    localparam int COUNT_WIDTH = $clog2(COUNT_LIMIT > 2 ? COUNT_LIMIT : 2);
+    // as wide as the pins whatever the maximum: with a 7-bit count for a
+    // maximum of 128 the pd bench found no operating point at ff_hot
+    localparam int COUNT_WIDTH = 8;
 
     logic                   gated_clk;
     logic [1:0]             release_sync;

@@ -244,9 +244,9 @@ count at zero and the synchronizer full), and the clock gate runs whenever that 
 hold. Any other state that no wake passes through (a wrong mix of flags, or a count out of its
 phase's range) is sent back to the start of a wake on the next clock, and mute is forced high
 while the drivers sleep. The sequencer bench starts from 256 power-up states with pd low,
-every combination of the six single-bit flip-flops with the seven-bit count at 0, 1, 64 and
-127. None shows ready while muted, asleep or boosted, or unmutes while asleep. 247 release the
-drivers within four clocks and raise ready at the exact clock of a wake, eight finish a wake
+every combination of the six single-bit flip-flops with the count at 0, 1, 128 and 255. None
+shows ready while muted, asleep or boosted, or unmutes while asleep. 249 release the
+drivers within four clocks and raise ready at the exact clock of a wake, six finish a wake
 already under way (ready at most 158 clocks after power-up), and one is the awake state itself.
 
 That last state, and a wake already under way, cannot be told from a real one: the output
