@@ -235,3 +235,16 @@ scripts read that run's folders again with the same figures. caf4c61
 returned the pd bench to KLU, which gives the same figures, and 9bc4506
 dropped columns that the leak bench wrote and its post script never read
 (``signoff sim`` at ff_hot, same figures).
+
+Wake-edges runs
+---------------
+
+Two clean-clone CI runs pinned to two cores were made while the wake edges
+were built, and neither ended in SIGNOFF OPEN. The run of 45be64b took 63.4
+minutes and 123.6 CPU minutes while other runs loaded the remaining cores,
+and its taps bench lost seed 12 to a timestep too small. The run of 540a17e
+took 51.1 minutes and 95.9 CPU minutes on a quiet machine, with the release
+bench at ss_cold and ff_hot added, and its pd bench found no operating point
+at ff_hot with the 7-bit count. The count is now eight bits, and that netlist
+passes the pd bench alone; the final revision was not run through the whole
+of CI.

@@ -159,7 +159,7 @@ time, and `make skew-mismatch` runs the corners one after another beside three s
 The crossed corners are defined in `corners/crossed.toml`, which includes the sign-off
 configuration and stays outside `signoff/`, because CI runs every configuration there.
 
-A whole CI run takes about 57 minutes pinned to two cores. Its
+A whole CI run takes about 51 minutes pinned to two cores (96 CPU minutes, revision 540a17e). Its
 run times and those of earlier landings are in "Run time".
 
 ## Datasheet
