@@ -1,7 +1,5 @@
 """Gain and offset against the transition density of repeating streams."""
 
-from functools import lru_cache
-
 import numpy as np
 
 from ventap import FS_HZ
@@ -126,13 +124,6 @@ def unit_transitions(bits, weights):
     return np.convolve(changes, weights)[: bits.size] / weights.sum()
 
 
-@lru_cache(maxsize=1)
-def _weights():
-    from ventap.coefficients import design_weights
-
-    return design_weights()
-
-
 def density_sndr_db(gain_slope, time_constant, count=65536, seed=1, fs=FS_HZ):
     """In-band SNDR of the designed filter's output at the test tone when its
     gain follows the share of units switching, through a line that settles
@@ -141,13 +132,13 @@ def density_sndr_db(gain_slope, time_constant, count=65536, seed=1, fs=FS_HZ):
     # script does not need
     from scipy.signal import lfilter
 
-    from ventap.spectra import sndr_db
+    from ventap.spectra import _designed_weights, sndr_db
     from ventap.stimulus import seeded_stream
 
     if not np.isfinite(gain_slope) or not time_constant >= 0:
         raise ValueError(f"need a finite gain slope and a time constant of at least 0, "
                          f"got {gain_slope!r} and {time_constant!r}")
-    weights = _weights()
+    weights = _designed_weights()
     bits = seeded_stream(count + weights.size, seed)
     levels = np.convolve(2 * bits - 1, weights)[: bits.size]
     density = unit_transitions(bits, weights)
