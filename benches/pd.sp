@@ -42,9 +42,10 @@ echo "idd_ones_ua = $&idd_ones_ua"
 echo "idd_zeros_ua = $&idd_zeros_ua"
 echo "idd_ua = $&idd_ua"
 
-* latch nodes, for the rail check in the post script
+* every vector, so that the post script finds the latch nodes of the delay
+* lines and of the sequencers that build/stim/pd_latches.txt names
 set wr_singlescale
 set wr_vecnames
-wrdata latches.txt v(vdd) v(xa.xcore.xdline.xff0.m) v(xa.xcore.xdline.xff0.mb) v(xa.xcore.xdline.xff0.s) v(xa.xcore.xdline.xff0.sb) v(xa.xcore.xdline.xff1.m) v(xa.xcore.xdline.xff1.mb) v(xa.xcore.xdline.xff1.s) v(xa.xcore.xdline.xff1.sb) v(xa.xcore.xdline.xff2.m) v(xa.xcore.xdline.xff2.mb) v(xa.xcore.xdline.xff2.s) v(xa.xcore.xdline.xff2.sb) v(xa.xcore.xdline.xff3.m) v(xa.xcore.xdline.xff3.mb) v(xa.xcore.xdline.xff3.s) v(xa.xcore.xdline.xff3.sb) v(xa.xcore.xdline.xff4.m) v(xa.xcore.xdline.xff4.mb) v(xa.xcore.xdline.xff4.s) v(xa.xcore.xdline.xff4.sb) v(xa.xcore.xdline.xff5.m) v(xa.xcore.xdline.xff5.mb) v(xa.xcore.xdline.xff5.s) v(xa.xcore.xdline.xff5.sb) v(xa.xcore.xdline.xff6.m) v(xa.xcore.xdline.xff6.mb) v(xa.xcore.xdline.xff6.s) v(xa.xcore.xdline.xff6.sb) v(xa.xcore.xdline.xff7.m) v(xa.xcore.xdline.xff7.mb) v(xa.xcore.xdline.xff7.s) v(xa.xcore.xdline.xff7.sb) v(xa.xcore.xdline.xff8.m) v(xa.xcore.xdline.xff8.mb) v(xa.xcore.xdline.xff8.s) v(xa.xcore.xdline.xff8.sb) v(xa.xcore.xdline.xff9.m) v(xa.xcore.xdline.xff9.mb) v(xa.xcore.xdline.xff9.s) v(xa.xcore.xdline.xff9.sb) v(xa.xcore.xdline.xff10.m) v(xa.xcore.xdline.xff10.mb) v(xa.xcore.xdline.xff10.s) v(xa.xcore.xdline.xff10.sb) v(xa.xcore.xdline.xff11.m) v(xa.xcore.xdline.xff11.mb) v(xa.xcore.xdline.xff11.s) v(xa.xcore.xdline.xff11.sb) v(xa.xcore.xdline.xff12.m) v(xa.xcore.xdline.xff12.mb) v(xa.xcore.xdline.xff12.s) v(xa.xcore.xdline.xff12.sb) v(xa.xcore.xdline.xff13.m) v(xa.xcore.xdline.xff13.mb) v(xa.xcore.xdline.xff13.s) v(xa.xcore.xdline.xff13.sb) v(xa.xcore.xdline.xff14.m) v(xa.xcore.xdline.xff14.mb) v(xa.xcore.xdline.xff14.s) v(xa.xcore.xdline.xff14.sb) v(xa.xcore.xdline.xff15.m) v(xa.xcore.xdline.xff15.mb) v(xa.xcore.xdline.xff15.s) v(xa.xcore.xdline.xff15.sb) v(xa.xcore.xdline.xff16.m) v(xa.xcore.xdline.xff16.mb) v(xa.xcore.xdline.xff16.s) v(xa.xcore.xdline.xff16.sb) v(xa.xcore.xdline.xff17.m) v(xa.xcore.xdline.xff17.mb) v(xa.xcore.xdline.xff17.s) v(xa.xcore.xdline.xff17.sb) v(xa.xcore.xdline.xff18.m) v(xa.xcore.xdline.xff18.mb) v(xa.xcore.xdline.xff18.s) v(xa.xcore.xdline.xff18.sb) v(xa.xcore.xdline.xff19.m) v(xa.xcore.xdline.xff19.mb) v(xa.xcore.xdline.xff19.s) v(xa.xcore.xdline.xff19.sb) v(xa.xcore.xdline.xff20.m) v(xa.xcore.xdline.xff20.mb) v(xa.xcore.xdline.xff20.s) v(xa.xcore.xdline.xff20.sb) v(xa.xcore.xdline.xff21.m) v(xa.xcore.xdline.xff21.mb) v(xa.xcore.xdline.xff21.s) v(xa.xcore.xdline.xff21.sb) v(xa.xcore.xdline.xff22.m) v(xa.xcore.xdline.xff22.mb) v(xa.xcore.xdline.xff22.s) v(xa.xcore.xdline.xff22.sb) v(xa.xcore.xdline.xff23.m) v(xa.xcore.xdline.xff23.mb) v(xa.xcore.xdline.xff23.s) v(xa.xcore.xdline.xff23.sb) v(xb.xcore.xdline.xff0.m) v(xb.xcore.xdline.xff0.mb) v(xb.xcore.xdline.xff0.s) v(xb.xcore.xdline.xff0.sb) v(xb.xcore.xdline.xff1.m) v(xb.xcore.xdline.xff1.mb) v(xb.xcore.xdline.xff1.s) v(xb.xcore.xdline.xff1.sb) v(xb.xcore.xdline.xff2.m) v(xb.xcore.xdline.xff2.mb) v(xb.xcore.xdline.xff2.s) v(xb.xcore.xdline.xff2.sb) v(xb.xcore.xdline.xff3.m) v(xb.xcore.xdline.xff3.mb) v(xb.xcore.xdline.xff3.s) v(xb.xcore.xdline.xff3.sb) v(xb.xcore.xdline.xff4.m) v(xb.xcore.xdline.xff4.mb) v(xb.xcore.xdline.xff4.s) v(xb.xcore.xdline.xff4.sb) v(xb.xcore.xdline.xff5.m) v(xb.xcore.xdline.xff5.mb) v(xb.xcore.xdline.xff5.s) v(xb.xcore.xdline.xff5.sb) v(xb.xcore.xdline.xff6.m) v(xb.xcore.xdline.xff6.mb) v(xb.xcore.xdline.xff6.s) v(xb.xcore.xdline.xff6.sb) v(xb.xcore.xdline.xff7.m) v(xb.xcore.xdline.xff7.mb) v(xb.xcore.xdline.xff7.s) v(xb.xcore.xdline.xff7.sb) v(xb.xcore.xdline.xff8.m) v(xb.xcore.xdline.xff8.mb) v(xb.xcore.xdline.xff8.s) v(xb.xcore.xdline.xff8.sb) v(xb.xcore.xdline.xff9.m) v(xb.xcore.xdline.xff9.mb) v(xb.xcore.xdline.xff9.s) v(xb.xcore.xdline.xff9.sb) v(xb.xcore.xdline.xff10.m) v(xb.xcore.xdline.xff10.mb) v(xb.xcore.xdline.xff10.s) v(xb.xcore.xdline.xff10.sb) v(xb.xcore.xdline.xff11.m) v(xb.xcore.xdline.xff11.mb) v(xb.xcore.xdline.xff11.s) v(xb.xcore.xdline.xff11.sb) v(xb.xcore.xdline.xff12.m) v(xb.xcore.xdline.xff12.mb) v(xb.xcore.xdline.xff12.s) v(xb.xcore.xdline.xff12.sb) v(xb.xcore.xdline.xff13.m) v(xb.xcore.xdline.xff13.mb) v(xb.xcore.xdline.xff13.s) v(xb.xcore.xdline.xff13.sb) v(xb.xcore.xdline.xff14.m) v(xb.xcore.xdline.xff14.mb) v(xb.xcore.xdline.xff14.s) v(xb.xcore.xdline.xff14.sb) v(xb.xcore.xdline.xff15.m) v(xb.xcore.xdline.xff15.mb) v(xb.xcore.xdline.xff15.s) v(xb.xcore.xdline.xff15.sb) v(xb.xcore.xdline.xff16.m) v(xb.xcore.xdline.xff16.mb) v(xb.xcore.xdline.xff16.s) v(xb.xcore.xdline.xff16.sb) v(xb.xcore.xdline.xff17.m) v(xb.xcore.xdline.xff17.mb) v(xb.xcore.xdline.xff17.s) v(xb.xcore.xdline.xff17.sb) v(xb.xcore.xdline.xff18.m) v(xb.xcore.xdline.xff18.mb) v(xb.xcore.xdline.xff18.s) v(xb.xcore.xdline.xff18.sb) v(xb.xcore.xdline.xff19.m) v(xb.xcore.xdline.xff19.mb) v(xb.xcore.xdline.xff19.s) v(xb.xcore.xdline.xff19.sb) v(xb.xcore.xdline.xff20.m) v(xb.xcore.xdline.xff20.mb) v(xb.xcore.xdline.xff20.s) v(xb.xcore.xdline.xff20.sb) v(xb.xcore.xdline.xff21.m) v(xb.xcore.xdline.xff21.mb) v(xb.xcore.xdline.xff21.s) v(xb.xcore.xdline.xff21.sb) v(xb.xcore.xdline.xff22.m) v(xb.xcore.xdline.xff22.mb) v(xb.xcore.xdline.xff22.s) v(xb.xcore.xdline.xff22.sb) v(xb.xcore.xdline.xff23.m) v(xb.xcore.xdline.xff23.mb) v(xb.xcore.xdline.xff23.s) v(xb.xcore.xdline.xff23.sb)
+wrdata latches.txt all
 .endc
 .end

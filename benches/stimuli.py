@@ -1,7 +1,8 @@
 """Writes the stimulus and initial-condition files that the benches include.
 
-Run by make as `python3 -m benches.stimuli build/stim`; every file it writes
-is generated and is rebuilt from this script."""
+Run by make as `python3 -m benches.stimuli build/stim GATES`, GATES being the
+sequencer's gate netlist; every file it writes is generated and is rebuilt
+from this script."""
 
 import sys
 from pathlib import Path
@@ -9,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from ventap import TAPS
+from ventap.seq_latches import nodeset_lines, reset_latches
 from ventap.stimulus import PERIOD_S, seeded_stream, write_bit_source
 
 STREAM_SEED = 1
@@ -39,8 +41,20 @@ def skew_start():
     return [(tap + 1) % 2 for tap in range(TAPS)]
 
 
-def main(folder):
+def pd_latch_names(gates_text):
+    """Latch nodes of both copies in the pd bench, as its wrdata of all
+    vectors names them: the delay lines' masters and slaves, and the
+    sequencers' latches."""
+    names = []
+    for copy in ("xa", "xb"):
+        names += [f"{copy}.xcore.xdline.xff{tap}.{node}" for tap in range(TAPS) for node in ("m", "mb", "s", "sb")]
+        names += [f"{copy}.xseq.{instance}.{node}" for instance, node, _ in reset_latches(gates_text)]
+    return names
+
+
+def main(folder, gates):
     folder = Path(folder)
+    gates_text = Path(gates).read_text()
     folder.mkdir(parents=True, exist_ok=True)
     zeros, ones = [0] * TAPS, [1] * TAPS
 
@@ -48,9 +62,13 @@ def main(folder):
     # the wake bench also starts its gate line from 0 V
     (folder / "wake_ic.inc").write_text(
         flop_conditions([("xdut.xdline", ones)]) + ".ic v(xdut.xdac.vb)=0\n")
-    # the pd bench reads an operating point, so its states are only a guess
-    (folder / "pd_nodeset.inc").write_text(flop_conditions(
-        [("xa.xcore.xdline", ones), ("xb.xcore.xdline", zeros)], card=".nodeset"))
+    # the pd bench reads an operating point, so its states are only a guess;
+    # the sequencer's flip-flops get their reset state, because with only
+    # the delay line set the operating point followed unrelated netlist changes
+    (folder / "pd_nodeset.inc").write_text(
+        flop_conditions([("xa.xcore.xdline", ones), ("xb.xcore.xdline", zeros)], card=".nodeset")
+        + nodeset_lines("xa.xseq", gates_text) + nodeset_lines("xb.xseq", gates_text))
+    (folder / "pd_latches.txt").write_text("\n".join(pd_latch_names(gates_text)) + "\n")
     (folder / "skew_ic.inc").write_text(flop_conditions(
         [("xdut.xdline", skew_start())]))
 
@@ -78,6 +96,6 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        sys.exit("usage: stimuli.py FOLDER")
-    main(sys.argv[1])
+    if len(sys.argv) != 3:
+        sys.exit("usage: stimuli.py FOLDER GATES")
+    main(sys.argv[1], sys.argv[2])
