@@ -24,8 +24,8 @@ doc/ventap_array.png: build/layout/ventap_array.gds layout/plot_array.py
 	$(KLAYOUT_ENV) $(KLAYOUT_PYTHON) layout/plot_array.py $< $@
 
 stimuli: $(STIM)/.done
-$(STIM)/.done: benches/stimuli.py ventap/modulator.py ventap/stimulus.py
-	$(PYTHON) -m benches.stimuli $(STIM)
+$(STIM)/.done: benches/stimuli.py ventap/modulator.py ventap/stimulus.py ventap/seq_latches.py build/ventap_seq_gates.spice
+	$(PYTHON) -m benches.stimuli $(STIM) build/ventap_seq_gates.spice
 	touch $@
 
 seq: build/ventap_seq_gates.spice
@@ -67,7 +67,7 @@ demo: all
 # count as misses in the table.
 CROSSINGS := sf fs ss_cold_1v32 ff_hot_1v08 ss_cold_bcs ff_hot_wcs
 CROSSED_RUNS := build/crossed/wake/ss_cold_1v32.out build/crossed/wake/ff_hot_1v08.out \
-	$(foreach bench,impulse pd skew kick,$(foreach corner,$(CROSSINGS),build/crossed/$(bench)/$(corner).out))
+	$(foreach bench,impulse pd skew,$(foreach corner,$(CROSSINGS),build/crossed/$(bench)/$(corner).out))
 REVISION = { git rev-parse --short HEAD; git status --porcelain -- cells benches ventap signoff corners | grep -q . && echo with uncommitted changes || true; }
 
 # make crossed MIN_WAKE_CYCLES=N runs the wake at N instead, and the table

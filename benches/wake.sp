@@ -60,7 +60,7 @@ xcn outn 0 cap_cmim w=25.8u l=25.8u
 
 
 .control
-save v(outp) v(outn) v(xdut.xdac.vb) v(pd) v(mute) v(ready)
+save v(outp) v(outn) v(xdut.xdac.vb) v(pd) v(sleep) v(mute) v(ready)
 * XSPICE lowers the time-step tolerance trtol from 7 to 1 for any A device,
 * which the event-driven bridges and d_cosim do not need. At 14, as in the
 * stream bench, the run takes 15% fewer time points than at 7 and gives the
@@ -72,9 +72,11 @@ set xtrtol=14
 * line at its end moved by 2 uV (tt)
 tran 20p $&stop 0 40n
 meas tran release_at when v(pd)=$&vdd_half fall=1
+meas tran drivers_at when v(sleep)=$&vdd_half fall=1
 meas tran unmute_at when v(mute)=$&vdd_half fall=1
 meas tran ready_at when v(ready)=$&vdd_half rise=1
 echo "release $&release_at" > wake_final.txt
+echo "drivers $&drivers_at" >> wake_final.txt
 echo "unmute $&unmute_at" >> wake_final.txt
 echo "ready $&ready_at" >> wake_final.txt
 echo "clock_start $&clock_start" >> wake_final.txt

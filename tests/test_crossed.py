@@ -15,12 +15,10 @@ PRINTED = {
     "impulse": ("impulse {corner}: rload_ohm=1560.1, fullscale_ua={fullscale}, cs_step_mv=81.076, "
                 "stopband_db={stopband}, tail_mv=0.5952\n"
                 "row stopband, met on the schematic: 46.025 dB (at least 40) at {corner}\n"),
-    "kick": ("kick {corner}: line_asleep=0.47149, kick_mv=95.02, kick_residue_mv=-3.9, "
-             "kick_mv_noboost=120.4, asleep_offset_mv=-0.0341\n"),
     "pd": "pd {corner}: idd_ones_ua=0.61, idd_zeros_ua=0.72, idd_ua=0.72, latches_off_rail=0\n",
     "skew": "skew {corner}: skew_rms_ps=4.196, skew_rising_rms_ps=4.2, skew_falling_rms_ps=4.19\n",
     "wake": ("wake {corner} wake_cycles=64.0: release_at=2.0117e-06, unmute_at=2.2793e-06, "
-             "ready_at=2.3731e-06, lead_in_drift_uv=-0.03, time_us={wake_us}, line_settled_us=0.2693, "
+             "ready_at=2.3731e-06, lead_in_drift_uv=-0.03, kick_mv=95.02, kick_residue_mv=-3.9, time_us={wake_us}, line_settled_us=0.2693, "
              "unmute_us=0.2676, ready_us=0.3613, ready_margin_ns={margin}, final_mv=-523.93\n"
              "row wake, met on the schematic: {wake_us} us (at most 1) at {corner} wake_cycles=64.0\n"),
 }
@@ -114,15 +112,15 @@ def test_read_printed_known_line():
     assert netlist == "schematic"
     assert message is None
     # another corner's line is not read
-    assert read_printed(PRINTED["kick"].format(corner="fs"), "kick", "sf")[0] == {}
+    assert read_printed(PRINTED["pd"].format(corner="fs"), "pd", "sf")[0] == {}
 
 
-@pytest.mark.parametrize("line", ["kick sf: kick_mv=lots\n", "kick sf: kick_mv=nan\n",
-                                  "kick sf: kick_mv 95\n", "kick sf: \n",
-                                  "kick sf: kick_mv=95\nkick sf: kick_mv=96\n"])
+@pytest.mark.parametrize("line", ["pd sf: idd_ua=lots\n", "pd sf: idd_ua=nan\n",
+                                  "pd sf: idd_ua 0.7\n", "pd sf: \n",
+                                  "pd sf: idd_ua=0.7\npd sf: idd_ua=0.8\n"])
 def test_read_printed_rejects_garbled(line):
     with pytest.raises(ValueError):
-        read_printed(line, "kick", "sf")
+        read_printed(line, "pd", "sf")
 
 
 FAILED = ("pd ss_cold_bcs: ngspice: Error: Transient op failed, timestep too small and 6 more; "
@@ -217,12 +215,12 @@ def test_table_from_known_runs(tmp_path):
 
 
 def test_missing_figure_is_a_miss(tmp_path):
-    write_runs(tmp_path, CORNERS, drop=("kick", "kick_mv"))
+    write_runs(tmp_path, CORNERS, drop=("pd", "idd_ua"))
     corners = crossings(CONFIG, LOCKED)
     text, misses = render(corners, collect(tmp_path, CORNERS, 64),
                           spec_limits(LOCKED), "make crossed", "abc1234", WAKE)
     assert "     - none, miss" in text
-    assert ("kick", "kick_mv", "sf", None, "miss") in misses
+    assert ("pd", "idd_ua", "sf", None, "miss") in misses
 
 
 def test_missing_run_fails(tmp_path):
@@ -268,10 +266,10 @@ def test_table_names_the_array_netlist_of_each_run(tmp_path):
     results = collect(tmp_path, CORNERS, 64)
     assert results["skew", "sf"][1] == "schematic, extracted array"
     assert results["skew", "ff_hot_wcs"][1] == "schematic, schematic array"
-    assert results["kick", "sf"][1] == "schematic"
+    assert results["pd", "sf"][1] == "schematic"
     text, misses = render(crossings(CONFIG, LOCKED), results, spec_limits(LOCKED), "make crossed", "abc1234", WAKE)
     assert "     - 101 s, schematic, extracted array" in text
-    assert "     - 120.4 mV, printed" in text
+    assert "     - 0.72 uA, pass" in text
 
 
 def test_read_printed_wake_run():

@@ -16,7 +16,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-BENCHES = ["impulse", "kick", "pd", "skew", "wake"]
+BENCHES = ["impulse", "pd", "skew", "wake"]
 
 # a wake run costs about 15 CPU minutes, so the wake bench runs only at the
 # two crossings where the kick replica leaves the largest residue
@@ -29,14 +29,13 @@ FIGURES = [
     ("impulse", "fullscale_ua", "uA", {}),
     ("impulse", "cs_step_mv", "mV", {"max": 50}),
     ("impulse", "tail_mv", "mV", {}),
-    ("kick", "kick_mv", "mV", {"max": 100}),
-    ("kick", "kick_residue_mv", "mV", {}),
-    ("kick", "kick_mv_noboost", "mV", {}),
     ("pd", "idd_ua", "uA", {"max": 0.8}),
     ("pd", "latches_off_rail", "", {"max": 0}),
     ("skew", "skew_rms_ps", "ps", {"max": 5}),
     ("skew", "skew_rising_rms_ps", "ps", {}),
     ("skew", "skew_falling_rms_ps", "ps", {}),
+    ("wake", "kick_mv", "mV", {"max": 100}),
+    ("wake", "kick_residue_mv", "mV", {}),
     ("wake", "ready_margin_ns", "ns", {}),
     ("wake", "line_settled_us", "us", {}),
     ("wake", "time_us", "us", {}),
@@ -313,14 +312,13 @@ def render(corners, results, limits, command, revision, wake):
     lines += ["", "A limit is that of the sign-off row for the figure, from the specification or",
               "the project's own rows, and a budget is the architecture's. The power-down row",
               "is set at ff_hot alone, and every crossing is held to its limit here all the",
-              "same. A figure that a run did not print counts as a miss. The kick bench's",
-              "kick_mv is the gate line's excursion at the drivers' release with boost,",
-              "kick_residue_mv the line 20 ns after the release, and kick_mv_noboost the",
-              "excursion of its second copy, whose boost is held low.", "",
+              "same. A figure that a run did not print counts as a miss.", "",
               f"The wake bench runs only at {wake_corners}, where the kick",
               "replica leaves the largest residue, and is marked not run at the other",
               f"crossings. It runs at wake_cycles {wake_text(*wake)}.",
-              "Its ready_margin_ns is the time from the output's last entry into the 0.5% band",
+              "Its kick_mv is the gate line's largest excursion in the 20 ns after the drivers'",
+              "release, kick_residue_mv the line 20 ns after that release against its final",
+              "value, and ready_margin_ns the time from the output's last entry into the 0.5% band",
               "to ready, and line_settled_us the time from release until the gate line stays",
               "within 0.5 mV of its final value.", "",
               ".. list-table:: Figures", "   :header-rows: 1", "",
