@@ -16,7 +16,7 @@ def test_flip_flop_and_clock_gate_latches_in_reset():
     assert ("x104", "net5", 0) in latches and ("x104", "net2", 1) in latches
     assert ("x104", "net6", 1) in latches and ("x104", "net4", 0) in latches
     assert ("x116", "int_gate", 1) in latches and ("x116", "net1", 0) in latches
-    assert len(latches) == 6
+    assert len(latches) == 13
     assert not any(instance == "x0" for instance, _, _ in latches)
 
 
@@ -31,7 +31,7 @@ def test_pd_names_cover_both_copies():
     names = pd_latch_names(GATES)
     assert "xa.xseq.x104.net5" in names and "xb.xseq.x116.net1" in names
     assert "xb.xcore.xdline.xff23.sb" in names
-    assert len(names) == 2 * (24 * 4 + 6)
+    assert len(names) == 2 * (24 * 4 + 13)
 
 
 def test_unknown_sequential_cell_fails():

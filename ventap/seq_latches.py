@@ -3,12 +3,14 @@
 import re
 
 # every flip-flop of the gate netlist resets to 0, and with the clock stopped
-# low the master (net6, net4) and the slave (net5, net2) both hold that 0;
+# low the master (net6, net4) and the slave (net5, net2) both hold that 0,
+# with the reset pulling db high and the clock's inverters at clkneg high;
 # the clock gate's latch is open while the clock is low and pd keeps its
 # enable high, so int_gate holds 1
 RESET_LEVELS = {
-    "sg13g2_dfrbpq_1": {"net6": 1, "net4": 0, "net5": 0, "net2": 1},
-    "sg13g2_lgcp_1": {"net1": 0, "int_gate": 1},
+    "sg13g2_dfrbpq_1": {"net6": 1, "net4": 0, "net5": 0, "net2": 1, "net1": 1, "db": 1,
+                        "clkneg": 1, "clkpos": 0},
+    "sg13g2_lgcp_1": {"net1": 0, "int_gate": 1, "net3": 1, "clkb": 1, "clkbb": 0},
 }
 
 # cell names of the kit's sequential cells, any of which would need its own
