@@ -5,7 +5,7 @@ root=$(dirname "$here")
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
 
-if ! iverilog -g2012 -o "$work/seq_tb.vvp" "$root/rtl/ventap_seq.sv" "$here/seq_tb.sv" 2> "$work/compile.log"; then
+if ! iverilog -g2012 -o "$work/seq_tb.vvp" "$root/rtl/ventap_seq.sv" "$root/model/ventap_model.sv" "$here/seq_tb.sv" 2> "$work/compile.log"; then
     cat "$work/compile.log" >&2
     echo "seq: compilation failed" >&2
     exit 1

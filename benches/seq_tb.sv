@@ -4,14 +4,18 @@ module seq_tb;
 
     localparam realtime PERIOD = 3.90625ns;
     localparam int START_BOUND = 4;
+    localparam real BAND = 0.005;
+    localparam int PRINTED_FAILURES = 200;
     int SETTLE, MIN, MAX, READY_BOUND;
     int wake_cases[$];
 
     logic       clk = 1'b0;
     logic       clock_on = 1'b0;
+    logic       din = 1'b1;
     logic       pd = 1'b0;
     logic [7:0] wake_cycles = 8'd128;
     logic       boost, sleep, mute, ready;
+    real        outp, outn;
 
     int failures = 0;
     int unknowns = 0;
@@ -22,6 +26,11 @@ module seq_tb;
     int boost_rise, boost_fall, sleep_rise, sleep_fall, mute_rise, mute_fall, ready_rise, ready_fall;
     int boost_rises, gated_edges;
 
+    // differential output once a clock from ready on; Icarus 13 crashes on
+    // the size of a queue local to an automatic task, so this is a static array
+    real after_ready [256];
+    int  after_ready_count;
+
     // power-up cases
     int awake_cases = 0;
     int started_cases = 0;
@@ -29,15 +38,19 @@ module seq_tb;
     int latest_start = 0;
     int latest_ready = 0;
 
-    ventap_seq dut (
+    ventap_model model (
         .clk(clk),
+        .din(din),
         .pd(pd),
         .wake_cycles(wake_cycles),
-        .boost(boost),
-        .sleep(sleep),
-        .mute(mute),
+        .outp(outp),
+        .outn(outn),
         .ready(ready)
     );
+
+    assign boost = model.sequencer.boost;
+    assign sleep = model.sequencer.sleep;
+    assign mute = model.sequencer.mute;
 
     // clock on a fixed grid, held low while stopped
     initial forever begin
@@ -58,7 +71,24 @@ module seq_tb;
     always @(negedge mute) mute_fall = edges;
     always @(posedge ready) ready_rise = edges;
     always @(negedge ready) ready_fall = edges;
-    always @(posedge dut.gated_clk) if (ready) gated_edges++;
+    always @(posedge model.sequencer.gated_clk) if (ready) gated_edges++;
+
+    // output currents 10 ps after every change, once the model has followed
+    // its controls; a check in the same step as pd or mute would race them
+    always @(pd or mute or outp or outn) begin
+        #10ps;
+        if (checking) check_currents();
+    end
+
+    task automatic check_currents();
+        if (outp != outp || outn != outn) return;
+        if (pd === 1'b1) begin
+            if (outp != 0.0 || outn != 0.0)
+                fail($sformatf("output in power-down: outp %g A, outn %g A", outp, outn));
+        end else if (mute === 1'b1) begin
+            if (outp != outn) fail($sformatf("differential output %g A while muted", outp - outn));
+        end
+    endtask
 
     // unknown and forbidden outputs, sampled every nanosecond from the first power-up
     initial forever begin
@@ -71,6 +101,8 @@ module seq_tb;
         if (unknown(sleep)) unknowns++;
         if (unknown(mute)) unknowns++;
         if (unknown(ready)) unknowns++;
+        if (outp != outp) unknowns++;
+        if (outn != outn) unknowns++;
         if (mute === 1'b1 && ready === 1'b1) fail("ready while muted");
         if (sleep === 1'b1 && ready === 1'b1) fail("ready while the drivers sleep");
         if (boost === 1'b1 && ready === 1'b1) fail("ready while boosted");
@@ -84,7 +116,9 @@ module seq_tb;
 
     function automatic void fail(string message);
         failures++;
-        $display("seq_tb: FAIL at %0.3f ns: %s (wake_cycles %0d)", $realtime, message, wake_cycles);
+        if (failures <= PRINTED_FAILURES)
+            $display("seq_tb: FAIL at %0.3f ns: %s (wake_cycles %0d)", $realtime, message, wake_cycles);
+        if (failures == PRINTED_FAILURES) $display("seq_tb: further failures are counted only");
     endfunction
 
     task automatic expect_asleep(string when);
@@ -132,12 +166,39 @@ module seq_tb;
     endtask
 
     // drivers released and boost from edge 3 for the clamped wake_cycles, unmute
-    // two clocks after boost and ready SETTLE clocks later
+    // two clocks after boost and ready SETTLE clocks later; from ready on the
+    // all-ones output stays within BAND of its last value
     task automatic check_wake(int pins);
         int cycles = clamped(pins);
         int unmute = cycles + 5;
-        repeat (unmute + SETTLE + 20) @(posedge clk);
-        #(PERIOD * 0.1);
+        real last;
+        int outside = 0;
+        int first_outside = -1;
+
+        after_ready_count = 0;
+        repeat (unmute + SETTLE + 20) begin
+            @(posedge clk);
+            #(PERIOD * 0.1);
+            if (ready === 1'b1 && after_ready_count < $size(after_ready)) begin
+                after_ready[after_ready_count] = outp - outn;
+                after_ready_count++;
+            end
+        end
+
+        if (after_ready_count > 0) begin
+            last = after_ready[after_ready_count - 1];
+            if (!(last > 0.0)) fail($sformatf("all-ones output %g A after ready", last));
+            else begin
+                for (int i = 0; i < after_ready_count; i++)
+                    if (!(after_ready[i] >= last * (1.0 - BAND) && after_ready[i] <= last * (1.0 + BAND))) begin
+                        outside++;
+                        if (first_outside < 0) first_outside = i;
+                    end
+                if (outside > 0)
+                    fail($sformatf("output outside %0.1f%% of %g A on %0d clocks from ready, first %g A",
+                                   100.0 * BAND, last, outside, after_ready[first_outside]));
+            end
+        end
         if (boost_rises != 1) fail($sformatf("boost rose %0d times", boost_rises));
         if (boost_rise != 3) fail($sformatf("boost rose at edge %0d, not 3", boost_rise));
         if (boost_fall - boost_rise != cycles)
@@ -161,12 +222,12 @@ module seq_tb;
                             logic settled, int count);
         stop_clock();
         pd = 1'b0;
-        dut.release_sync = sync;
-        dut.started = started;
-        dut.boost = boosting;
-        dut.muted = muted;
-        dut.settled = settled;
-        dut.count = count;
+        model.sequencer.release_sync = sync;
+        model.sequencer.started = started;
+        model.sequencer.boost = boosting;
+        model.sequencer.muted = muted;
+        model.sequencer.settled = settled;
+        model.sequencer.count = count;
         #1ps;
         checking = 1'b1;
         check_outputs();
@@ -245,14 +306,14 @@ module seq_tb;
         string state;
         int wake_candidates[12];
 
-        SETTLE = dut.SETTLE_CYCLES;
-        MIN = dut.MIN_WAKE_CYCLES;
-        MAX = dut.MAX_WAKE_CYCLES;
+        SETTLE = model.sequencer.SETTLE_CYCLES;
+        MIN = model.sequencer.MIN_WAKE_CYCLES;
+        MAX = model.sequencer.MAX_WAKE_CYCLES;
         READY_BOUND = START_BOUND + MAX + 2 + SETTLE;
         wake_candidates = '{0, 1, 20, 64, 240, 255, MIN - 1, MIN, MIN + 1, MAX - 1, MAX, MAX + 1};
         foreach (wake_candidates[i])
             if (wake_candidates[i] >= 0 && wake_candidates[i] <= 255) wake_cases.push_back(wake_candidates[i]);
-        counts = '{0, 1, 1 << ($bits(dut.count) - 1), (1 << $bits(dut.count)) - 1};
+        counts = '{0, 1, 1 << ($bits(model.sequencer.count) - 1), (1 << $bits(model.sequencer.count)) - 1};
 
         // every power-up state of the single-bit registers against four
         // counts, the first at time zero, each followed by a pd pulse and a wake
