@@ -5,7 +5,7 @@ STIM := build/stim
 KLAYOUT_PYTHON = $(or $(PYTHON_EXE),$(error PYTHON_EXE must name the Python that has the klayout module))
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all stimuli seq cosim layout plot test pytest signoff demo clean crossed crossed-runs skew-mismatch skew-runs
+.PHONY: all stimuli seq flow cosim layout plot test pytest signoff demo clean crossed crossed-runs skew-mismatch skew-runs
 
 all: cells/ventap_array.spice layout seq cosim stimuli
 
@@ -34,6 +34,10 @@ build/ventap_seq_gates.spice: rtl/ventap_seq.sv flow/seq_synth.sh
 	mkdir -p build
 	sh flow/seq_synth.sh $@
 
+# the sequencer through the kit's OpenROAD flow, timed at the slow and fast corners
+flow:
+	sh benches/flow.sh
+
 cosim: build/ventap_seq_cosim.so
 
 # vlnggen names its library after the first .v argument and exits 0 even
@@ -55,10 +59,17 @@ signoff: all
 	signoff run signoff/ventap_array.toml
 	signoff run signoff/ventap.toml
 
-# impulse bench at tt on the extracted array, about five minutes on one core;
-# the stream spectrum waits for the model, since its bench takes 20 minutes
+# model bench at tt on the extracted array, about ten minutes on one core:
+# the frequency response of the circuit and the model, and the model's spectrum
 demo: all
-	$(PYTHON) -m benches.demo build/demo doc/frequency_response_tt.png
+	$(PYTHON) -m benches.demo build/demo doc
+
+# the stream bench's bits through the model at tt, outside CI; STREAM and
+# MODEL name the run folders of a stream bench and a model bench, both at tt
+.PHONY: model-check
+model-check: stimuli
+	$(PYTHON) -m benches.model --check $(or $(STREAM),$(error STREAM must name a stream bench run folder)) \
+		$(or $(MODEL),$(error MODEL must name a model bench run folder))
 
 # crossed corners, run once outside CI: each block's shortest bench at every
 # crossing, three runs at a time, and the wake bench at the sequencer's least
