@@ -1060,6 +1060,16 @@ replica's gate was held, because the line then recovers with two time
 constants; 64 clocks keep the extrapolation's spread within 16 ppm, except
 992 ppm for the complement run at ss_cold.
 
+The gain term was then weighed alone, which understated the cost. The same
+bench's zero-level offset of -3.8 uA per transition a clock, added alone to the
+designed filter's output of the project's stream, gives 51.5 dB. The model now
+carries the whole charge of a transition, q0 + qn·n + q1·y + q2·|y|, from the
+delay-line patterns of the model bench, and prints the SNDR that each term
+gives alone. On the extracted array that is 54.0 to 54.1 dB for q0, 55.5 to
+61.4 dB for qn, 55.7 to 59.1 dB for q1 and 52.1 to 58.5 dB for q2, and 44.5 to
+47.3 dB with every term and both noises together (``signoff sim`` of the model
+bench at each corner).
+
 Ready before the band at long wake_cycles
 -----------------------------------------
 
@@ -1088,3 +1098,36 @@ at ff_hot (CI run of 540a17e), where the 8-bit netlist of the 224 maximum had
 given 1.411 uA. The count is now eight bits, as wide as the pins, and the pd
 bench gives 1.340 uA (``signoff sim ... pd --corner ff_hot`` on that netlist).
 The pd bench's operating point stays fragile (the ``pd_ss_op`` entry).
+
+Power-down operating point that follows the sequencer's netlist
+---------------------------------------------------------------
+
+The pd bench reads an operating point, and only the delay line's flip-flops
+had nodesets. With the sequencer's count seven bits wide the operating point
+fell back to a transient one at ff_hot (CI run of 540a17e), while the 8-bit
+netlist converged. The sequencer's cells now get nodesets from their reset
+state with the clock stopped low, written from the gate netlist by the
+stimulus script, and the rail check covers those nodes too. Nodesets on the
+latch nodes alone (master, slave and the clock gate's latch) were not enough:
+on a copy of the tree with the 7-bit count the operating point still fell back
+to a transient. With every state node of the cells (the reset-driven input
+node, the slave's output inverter, the clock inverters and the clock gate's
+NAND) the same copy found its true operating point, 1.3175 uA with every latch
+on a rail, and the 8-bit netlist gives 1.3395 uA (``signoff sim ... pd
+--corner ff_hot`` on the copy and on the tree, schematic; capacitance-only
+extraction changes no operating point).
+
+Kick bench past its time limit
+------------------------------
+
+The kick bench held two copies of the drivers, bias, array and loads, one with
+boost and one without. On the circuit with the load header it did not finish
+within its 60 minutes at tt or ff_hot, and its operating point failed at the
+ss crossings, so its figures were three circuits old. It was removed. The wake
+bench, which holds the whole circuit with the sequencer, now prints the line's
+largest excursion in the 50 ns after the drivers' release (``kick_mv``) and the
+line 20 ns after that release against its level just before it
+(``kick_residue_mv``). At tt they are 64.99 mV and -4.08 mV (``signoff sim
+signoff/ventap.toml wake --corner tt``, extracted array), where the kick bench
+gave -3.9 mV of residue on the circuit of revision a0912c3. The kick without
+boost is no longer measured.
