@@ -64,6 +64,12 @@ signoff: all
 demo: all
 	$(PYTHON) -m benches.demo build/demo doc
 
+# the datasheet's curves from the run folders of a sign-off run
+SPEC = build/signoff/ventap/spec
+.PHONY: plots
+plots:
+	$(PYTHON) -m benches.datasheet_plots $(SPEC) doc
+
 # the stream bench's bits through the model at tt, outside CI; STREAM and
 # MODEL name the run folders of a stream bench and a model bench, both at tt
 .PHONY: model-check

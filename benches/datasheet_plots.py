@@ -12,6 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
+from benches.demo import plot_model_spectrum
 from benches.impulse_post import STEP, response
 from ventap import FS_HZ, TAPS
 from ventap.benchdata import moving_average, read_table, read_values
@@ -134,6 +135,7 @@ def main(spec, doc):
     wake(spec, doc / "wake_tt.png")
     mismatch(spec, doc / "stopband_mismatch.png")
     transfer(spec, doc / "static_transfer.png")
+    plot_model_spectrum(_run(spec, "model", "tt"), doc / "model_spectrum_tt.png")
 
 
 if __name__ == "__main__":
