@@ -140,7 +140,7 @@ def small_signal(folder, zero_level, celsius):
 
 def edge_runs(folder, units, vdd):
     """Currents, switch delays and transition charges of the four patterns,
-    and the edge figures as the edge bench defines them."""
+    and the edge rows' figures."""
     taps = sorted(units)
     gates = [f"v(xdut.xdac.{side}{tap})" for tap in taps for side in ("sp", "sn")]
     runs = {}
@@ -154,7 +154,7 @@ def edge_runs(folder, units, vdd):
         current = -(columns["v(outp)"] - columns["v(outn)"]) / resistance
         runs[name] = times, columns, edges, current
 
-    # unit current from the static start at +96 units of code, as the edge bench reads it
+    # unit current from the static start at +96 units of code
     times, _, _, current = runs["level"]
     unit_current = value_at(times, current, 0) / code(PATTERNS["level"], units, -1)
 

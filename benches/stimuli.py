@@ -72,7 +72,7 @@ def main(folder, gates):
     (folder / "skew_ic.inc").write_text(flop_conditions(
         [("xdut.xdline", skew_start())]))
 
-    # edge bench: every pattern repeats within four bits, so tap k starts
+    # model bench edge runs: every pattern repeats within four bits, so tap k starts
     # from start(k mod 4), which the bench sets per pattern
     with open(folder / "edge_ic.inc", "w") as handle:
         for tap in range(TAPS):

@@ -1,6 +1,3 @@
-import re
-from pathlib import Path
-
 import numpy as np
 import pytest
 
@@ -135,31 +132,6 @@ def test_pattern_spread_takes_the_worst(order):
 def test_pattern_spread_needs_the_same_taps():
     with pytest.raises(ValueError):
         pattern_spread({3: ([1.0], [1.0])}, {4: ([1.0], [1.0])})
-
-
-def deck_runs():
-    """Parameters of each run of the edge deck: the .param defaults for the
-    first, alterparam lines for the others."""
-    text = (Path(__file__).parents[1] / "benches" / "edge.sp").read_text()
-    defaults = {}
-    for name, value in re.findall(r"\b(start\d|din_delay|din_width|din_period)=(\d+)", text.split(".control")[0]):
-        defaults[name] = int(value)
-    runs, current = {}, dict(defaults)
-    for block in text.split(".control")[1].split("\n* ")[1:]:
-        name = block.split("\n", 1)[0].strip()
-        for key, value in re.findall(r"^alterparam (\w+)=(\d+)$", block, re.MULTILINE):
-            current[key] = int(value)
-        runs[name] = dict(current)
-    return runs
-
-
-def test_deck_plays_every_pattern():
-    runs = deck_runs()
-    assert set(runs) == set(PATTERNS)
-    for name, pattern in PATTERNS.items():
-        params = runs[name]
-        assert [params[f"start{k}"] for k in range(4)] == start_bits(pattern)
-        assert (params["din_delay"], params["din_width"], params["din_period"]) == din_pulse(pattern)
 
 
 def test_start_bits_and_pulse_of_the_still_pattern():

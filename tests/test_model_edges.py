@@ -1,15 +1,14 @@
 import numpy as np
 import pytest
 
+from benches.model import PATTERNS, edge_runs
 from test_edge import WEIGHTS, bit_wave
-from ventap.edge import PATTERNS
-from tests.post_script import run_post as run_post_script
 
 PERIOD = 3.90625e-9
 STEP = 2e-12
 RESISTANCE = 1500.0
 UNIT = 1.6e-6
-STOPS = {"still": 6.6, "against": 4.6, "level": 6.6}
+STOPS = {"still": 6.6, "against": 4.6, "level": 6.6, "level_low": 6.6}
 
 
 def write_run(folder, name, rising, falling):
@@ -33,27 +32,23 @@ def write_run(folder, name, rising, falling):
     np.savetxt(folder / f"edge_{name}.txt", table, header=" ".join(["time"] + names), comments="")
 
 
-def run_post(folder):
-    return run_post_script("benches.edge_post", folder, SIGNOFF_VDD="1.2")
-
-
 @pytest.mark.parametrize("sign", [1, -1])
-def test_edge_post_known_answer(tmp_path, sign):
+@pytest.mark.parametrize("high, low", [(7e-12, 6e-12), (6e-12, 7e-12)])
+def test_edge_figures_known_answer(tmp_path, sign, high, low):
     write_run(tmp_path, "still", 300e-12 + sign * 5e-12, 300e-12 - sign * 5e-12)
     write_run(tmp_path, "against", 306e-12 + sign * 5e-12, 306e-12 - sign * 5e-12)
-    write_run(tmp_path, "level", 300e-12 + sign * 7e-12, 300e-12 - sign * 7e-12)
-    code, figures = run_post(tmp_path)
-    assert code == 0
-    assert figures["asymmetry_still_ps"] == pytest.approx(sign * 10.0, abs=0.3)
-    assert figures["charge_asymmetry_level_ps"] == pytest.approx(sign * 14.0, abs=0.3)
+    write_run(tmp_path, "level", 300e-12 + sign * high, 300e-12 - sign * high)
+    write_run(tmp_path, "level_low", 300e-12 + sign * low, 300e-12 - sign * low)
+    figures = edge_runs(tmp_path, WEIGHTS, 1.2)
     assert figures["asymmetry_ps"] == pytest.approx(14.0, abs=0.3)
     assert figures["pattern_spread_ps"] == pytest.approx(6.0, abs=0.1)
-    assert figures["unit_current_ua"] == pytest.approx(1e6 * UNIT, rel=1e-3)
+    rising, falling = figures["delays"]["still"][11]
+    assert np.mean(rising) - np.mean(falling) == pytest.approx(sign * 10e-12, abs=0.3e-12)
 
 
-def test_edge_post_fails_without_a_run(tmp_path):
+def test_edge_figures_fail_without_a_run(tmp_path):
     write_run(tmp_path, "still", 300e-12, 300e-12)
     write_run(tmp_path, "against", 300e-12, 300e-12)
-    code, figures = run_post(tmp_path)
-    assert code != 0
-    assert "asymmetry_ps" not in figures
+    write_run(tmp_path, "level", 300e-12, 300e-12)
+    with pytest.raises(ValueError):
+        edge_runs(tmp_path, WEIGHTS, 1.2)
