@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.demo import plot_model_spectrum
+from benches.demo import plot_model_spectrum, response_axes
 from benches.impulse_post import STEP, response
 from ventap import FS_HZ, TAPS
 from ventap.benchdata import moving_average, read_table, read_values
@@ -21,7 +21,6 @@ from ventap.stimulus import PERIOD_S
 from ventap.transfer import driver_weights, inl_figures, ones, read_states, state_label, states
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
-STOPBAND_MIN_DB = 40
 MISMATCH_MIN_DB = 36
 
 
@@ -59,13 +58,7 @@ def frequency_response(spec, png):
     for corner in CORNERS:
         circuit = response_db(response(_run(spec, "impulse", corner)), STEP, freqs)
         axes.plot(freqs / 1e6, circuit, linewidth=0.8, label=f"{corner}, extracted array")
-    axes.axvspan(FS_HZ / 8e6, FS_HZ / 2e6, color="0.92")
-    axes.axhline(-STOPBAND_MIN_DB, color="0.4", linewidth=0.6, linestyle="--")
-    axes.set_xlim(0, FS_HZ / 2e6)
-    axes.set_ylim(-80, 5)
-    axes.set_xlabel("frequency (MHz)")
-    axes.set_ylabel("dB relative to DC")
-    axes.legend(fontsize=7, loc="upper right")
+    response_axes(axes)
     _save(plt, figure, axes, png, "frequency response, impulse bench")
 
 

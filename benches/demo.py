@@ -77,6 +77,17 @@ def _read_response(path):
     return np.loadtxt(path)
 
 
+def response_axes(axes):
+    """Stopband band, the limit and the scales of a frequency response plot."""
+    axes.axvspan(FS_HZ / 8e6, FS_HZ / 2e6, color="0.92")
+    axes.axhline(-STOPBAND_MIN_DB, color="0.4", linewidth=0.6, linestyle="--")
+    axes.set_xlim(0, FS_HZ / 2e6)
+    axes.set_ylim(-80, 5)
+    axes.set_xlabel("frequency (MHz)")
+    axes.set_ylabel("dB relative to DC")
+    axes.legend(fontsize=7, loc="upper right")
+
+
 def plot_response(run, png):
     import matplotlib
 
@@ -96,14 +107,8 @@ def plot_response(run, png):
     axes.plot(freqs / 1e6, designed, color="k", linewidth=0.8, label="designed weights, held")
     axes.plot(freqs / 1e6, circuit, linewidth=0.8, label="whole circuit, tt, extracted array")
     axes.plot(freqs / 1e6, modelled, linewidth=0.8, linestyle="--", label="model, tt parameters")
-    axes.axvspan(FS_HZ / 8e6, FS_HZ / 2e6, color="0.92")
-    axes.axhline(-STOPBAND_MIN_DB, color="0.4", linewidth=0.6, linestyle="--")
-    axes.set_xlim(0, FS_HZ / 2e6)
-    axes.set_ylim(-80, 5)
-    axes.set_xlabel("frequency (MHz)")
-    axes.set_ylabel("dB relative to DC")
+    response_axes(axes)
     axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=7, loc="upper right")
     axes.set_title("frequency response, model bench at tt", fontsize=9)
     figure.tight_layout()
     figure.savefig(png)
