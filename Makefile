@@ -59,7 +59,7 @@ signoff: all
 	signoff run signoff/ventap_array.toml
 	signoff run signoff/ventap.toml
 
-# model bench at tt on the extracted array, about ten minutes on one core:
+# model bench at tt on the extracted array, about 14 minutes on one core:
 # the frequency response of the circuit and the model, and the model's spectrum
 demo: all
 	$(PYTHON) -m benches.demo build/demo doc
