@@ -6,7 +6,12 @@ module seq_tb;
     localparam int START_BOUND = 4;
     localparam real BAND = 0.005;
     localparam int PRINTED_FAILURES = 200;
-    int SETTLE, MIN, MAX, READY_BOUND;
+    // the datasheet's timing, not the sequencer's own parameters, so that a
+    // slip in those parameters fails here
+    localparam int SETTLE = 24;
+    localparam int MIN = 64;
+    localparam int MAX = 128;
+    localparam int READY_BOUND = START_BOUND + MAX + 2 + SETTLE;
     int wake_cases[$];
 
     logic       clk = 1'b0;
@@ -306,10 +311,6 @@ module seq_tb;
         string state;
         int wake_candidates[12];
 
-        SETTLE = model.sequencer.SETTLE_CYCLES;
-        MIN = model.sequencer.MIN_WAKE_CYCLES;
-        MAX = model.sequencer.MAX_WAKE_CYCLES;
-        READY_BOUND = START_BOUND + MAX + 2 + SETTLE;
         wake_candidates = '{0, 1, 20, 64, 240, 255, MIN - 1, MIN, MIN + 1, MAX - 1, MAX, MAX + 1};
         foreach (wake_candidates[i])
             if (wake_candidates[i] >= 0 && wake_candidates[i] <= 255) wake_cases.push_back(wake_candidates[i]);
