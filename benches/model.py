@@ -44,12 +44,12 @@ TEST_CURRENT = 300e-6
 # noise band from the bin width of the SNDR record (256 MHz over 262,144) to the signal band
 NOISE_LOW_HZ = 1e3
 
-# gate line 20 ns after release with boost (the kick residue), from the kick
-# bench at revision a0912c3 on the extracted array, before the load header and
-# the replica's hold; that bench no longer finishes, so these figures stand in
-# for a run
+# gate line 20 ns after the release of pd with boost (the kick residue), from
+# the kick bench at revision a0912c3 on the extracted array, before the load
+# header and the replica's hold; that bench no longer finishes, so these
+# figures stand in for a run. Its drivers left power-down two clocks after pd.
 KICK_RESIDUE_V = {"tt": -3.9e-3, "ss_cold": 0.4e-3, "ff_hot": 7.7e-3}
-KICK_AFTER_S = 20e-9
+KICK_AFTER_S = 20e-9 - 2 * PERIOD_S
 
 FAILURES = re.compile(r"^\s*(error\b.*|.*timestep too small.*|.*simulation\(s\) aborted.*)$", re.IGNORECASE | re.MULTILINE)
 

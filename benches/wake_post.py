@@ -4,8 +4,8 @@ within 0.5% of its final value, measured from release."""
 import os
 from pathlib import Path
 
-from ventap.benchdata import (drift_before, excursion, moving_average, read_table, read_values, settling_time,
-                              value_at)
+from ventap.benchdata import (drift_before, moving_average, read_table, read_values, release_kick,
+                              settling_time)
 from ventap.stimulus import PERIOD_S
 
 BAND = 0.005
@@ -31,9 +31,7 @@ if abs(lead_drift) > LINE_BAND / 10:
     raise SystemExit(f"gate line moved {1e6 * lead_drift:.1f} uV in the {1e9 * LEAD_WINDOW:.0f} ns "
                      "before the clock started, so the lead-in has not settled it")
 
-asleep = value_at(times, columns["line"], drivers - BEFORE)
-kick = excursion(times, columns["line"], drivers, drivers + KICK_WINDOW, asleep)
-residue = value_at(times, columns["line"], drivers + RESIDUE_AT) - asleep
+kick, residue = release_kick(times, columns["line"], drivers, KICK_WINDOW, RESIDUE_AT, BEFORE)
 print(f"kick_mv = {1e3 * kick:.3f}")
 print(f"kick_residue_mv = {1e3 * residue:.3f}")
 

@@ -1128,6 +1128,7 @@ bench, which holds the whole circuit with the sequencer, now prints the line's
 largest excursion in the 50 ns after the drivers' release (``kick_mv``) and the
 line 20 ns after that release against its level just before it
 (``kick_residue_mv``). At tt they are 64.99 mV and -4.08 mV (``signoff sim
-signoff/ventap.toml wake --corner tt``, extracted array), where the kick bench
-gave -3.9 mV of residue on the circuit of revision a0912c3. The kick without
+signoff/ventap.toml wake --corner tt``, extracted array). The kick bench read
+its residue 20 ns after the release of pd, 12.2 ns after the drivers', so its
+-3.9 mV at tt (revision a0912c3) is not the same figure. The kick without
 boost is no longer measured.

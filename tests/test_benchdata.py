@@ -190,3 +190,24 @@ def test_require_reached_stops_an_aborted_run(reached, stop):
 def test_require_reached_rejects_garbled(reached, stop):
     with pytest.raises(ValueError, match="cannot compare"):
         require_reached(reached, stop)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_release_kick_known_answer(sign):
+    from ventap.benchdata import release_kick
+
+    times = np.linspace(0, 200e-9, 20001)
+    since = np.clip(times - 50e-9, 0, None)
+    decay = np.exp(-since / 5e-9)
+    line = 0.45 + np.where(times >= 50e-9, sign * 0.08 * decay - 0.004 * (1 - decay), 0.0)
+    kick, residue = release_kick(times, line, 50e-9, 50e-9, 20e-9, 1e-9)
+    assert kick == pytest.approx(sign * 0.08, abs=1e-4)
+    assert residue == pytest.approx(sign * 0.08 * np.exp(-4) - 0.004 * (1 - np.exp(-4)), abs=2e-6)
+
+
+def test_release_kick_outside_the_waveform_fails():
+    from ventap.benchdata import release_kick
+
+    times = np.linspace(0, 60e-9, 601)
+    with pytest.raises(ValueError):
+        release_kick(times, np.full(times.size, 0.45), 50e-9, 50e-9, 20e-9, 1e-9)

@@ -194,3 +194,12 @@ def excursion(times, values, start, stop, reference):
         raise ValueError(f"waveform does not cover {start:g} to {stop:g} s")
     deviations = values[inside] - reference
     return float(deviations[np.argmax(np.abs(deviations))])
+
+
+def release_kick(times, line, release, window, after, before):
+    """The gate line's largest excursion, with its sign, in the window after
+    the drivers' release, and the line `after` the release, both against its
+    level `before` the release."""
+    asleep = value_at(times, line, release - before)
+    kick = excursion(times, line, release, release + window, asleep)
+    return kick, value_at(times, line, release + after) - asleep
