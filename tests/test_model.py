@@ -227,6 +227,18 @@ def test_outputs_in_power_down_and_while_muted(workdir):
     assert np.abs(run["outp"][live] - run["outn"][live]).min() > 0
 
 
+@pytest.mark.parametrize("error", [0.2, -0.1])
+def test_wake_gain_recovers_from_the_drivers_release(workdir, error):
+    tau = 50e-9
+    run = model.wake(dict(model.DEFAULTS, pole_s=1e-12, wake_error=error, line_tau_s=tau), workdir, 200)
+    total = run["outp"] + run["outn"]
+    released = np.flatnonzero((run["pd"] == 0) & (total > 0))
+    first = released[0]
+    steps = np.arange(40)
+    expected = FULL_SCALE * (1 - error * np.exp(-steps * PERIOD / tau))
+    assert total[first + steps] == pytest.approx(expected, rel=1e-6)
+
+
 @pytest.mark.parametrize("name", ["noise_a_rthz", "gain_noise_rthz"])
 def test_noise_density(workdir, name):
     density = 2e-9
