@@ -2,10 +2,7 @@
 
 Usage: python3 -m benches.datasheet_plots SPEC_FOLDER DOC_FOLDER
 
-SPEC_FOLDER is the spec folder of `signoff run signoff/ventap.toml` (or of
-`signoff sim ... --out OUT`, OUT/spec), holding BENCH/CORNER run folders.
-Every curve is read from what the benches wrote; a missing run stops the
-script."""
+SPEC_FOLDER holds the BENCH/CORNER folders of `signoff run` or `signoff sim`."""
 
 import sys
 from pathlib import Path

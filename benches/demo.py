@@ -1,11 +1,6 @@
-"""Frequency response of the whole circuit at tt against the designed filter
-and the model's output spectrum, both from the model bench.
+"""Frequency response and model spectrum at tt from the model bench.
 
-Usage: python3 -m benches.demo RUN_FOLDER DOC_FOLDER
-
-Runs the model bench at tt on the extracted array through signoff, printing
-its progress while ngspice runs, then plots the transistor and model impulse
-responses and the spectrum of the model's tone record with its SNDR."""
+Usage: python3 -m benches.demo RUN_FOLDER DOC_FOLDER"""
 
 import subprocess
 import sys

@@ -7,7 +7,8 @@ static and small-signal runs of the drivers, array, bias and loads
 
 * every operating point here fails the plain Newton start and ends in gmin
 * stepping, so the start is skipped: four points at tt took 23 s of CPU
-* instead of 34 s, with the same levels to 1 nV
+* instead of 34 s, with the same levels to 1 nV (a trial deck of four of
+* these points at tt, extracted array)
 .option noopiter
 
 vdd vdd 0 {vdd}
