@@ -222,8 +222,9 @@ wake-up path and its mode changes.
        187 mV to 117 mV at tt. boost holds a kick replica on the line, whose
        channels form as the drivers leave power-down and take the kick's
        charge back. ready rises 24 clocks after unmute.
-     - ``kick`` bench with and without boost at every corner, and the
-       ``ready_after_band`` row on the ``wake`` bench at every corner
+     - ``wake`` bench at every corner (``kick_mv``, ``kick_residue_mv`` and
+       the ``ready_after_band`` row); the ``kick`` bench with and without
+       boost covered it until it was removed (R40)
    * - R21
      - A sample of the line taken as pd falls races the drivers' release.
      - high
@@ -232,8 +233,9 @@ wake-up path and its mode changes.
        hangs on the line from pd through boost, so no ordering rests on a
        gate delay. No sampled voltage is used. The ``kick`` bench shows a
        release 0.4 us after pd rose.
-     - ``kick`` bench (``rewake_offset_mv``, ``rewake_settled_ns``),
-       ``seq`` bench (drivers released at edge 3)
+     - ``release`` bench (``rewake_settled`` and ``replica_on_line`` rows),
+       which took over the ``kick`` bench's re-wake figures (R40), ``seq``
+       bench (drivers released at edge 3)
    * - R22
      - A copy gated by a sampled voltage kicks its own hold node, and a
        branch taken off the line takes charge with it.
@@ -241,7 +243,9 @@ wake-up path and its mode changes.
      - No copy and no sampled voltage. The replica carries no current. Its
        attach switches open when boost ends, and the step that this leaves
        on the line is printed.
-     - ``kick`` bench (``boost_end_step_mv``)
+     - ``kick`` bench (``boost_end_step_mv``) until it was removed (R40);
+       since then no bench prints the step alone, and the ``wake`` bench's
+       ``line_settled_us`` includes it
    * - R23
      - A K-times branch cannot be both matched and fast.
      - medium
@@ -250,15 +254,16 @@ wake-up path and its mode changes.
        failures, "Kick replica matches the kick at tt only"), not by
        mismatch: its 16 devices have 193 um2 of gate, so their threshold
        spread (0.3 mV) moves its charge by about 0.3%.
-     - ``kick`` bench at every corner
+     - ``wake`` bench at every corner (``kick_residue_mv``), after the
+       ``kick`` bench (R40)
    * - R24
      - Unmute moved the line by -3.4 to -5.9 mV after boost had ended.
      - high
      - The inverted mute drives a 6.1 um by 6.1 um MIM capacitor onto the
        line, which puts back the unmute step's charge (it scales with vdd
        as the step does), and ready waits 24 clocks after unmute.
-     - ``kick`` bench (``unmute_step_mv``), ``wake`` bench
-       (``ready_margin_ns``)
+     - ``wake`` bench (``ready_margin_ns``), and the ``kick`` bench's
+       ``unmute_step_mv`` until it was removed (R40)
    * - R25
      - The impulse response kept 0.64 to 0.86 mV in periods 23 to 27.
      - medium
@@ -318,7 +323,8 @@ of its stream waveform.
        its heavier lines raised active power to 1.682 mW against the
        1.5 mW limit, so it was taken back. A drawing that shields the lines
        at less capacitance is the next attempt.
-     - ``edge`` bench (``pattern_spread`` row at every corner, open); the
+     - ``model`` bench's edge runs (``pattern_spread`` row at every corner,
+       open); the
        planted fault that drops the shields comes back with them
    * - R29
      - wake_cycles is not held to its honest range. At 0 the kick replica
@@ -425,7 +431,8 @@ of its stream waveform.
        term but not the asymmetry, and were taken back for their power.
        The row stays in ``signoff/pending`` with its best figures (design failures, "Rise-fall asymmetry and
        neighbour-dependent timing").
-     - ``edge`` bench (``edge_asymmetry`` row at every corner, open),
+     - ``model`` bench's edge runs (``edge_asymmetry`` row at every corner,
+       open),
        ``stream`` bench (``transition_ps``), and its fit's unit tests
    * - R37
      - The static transfer was never measured. A cubic of about 1.2% at
@@ -437,3 +444,121 @@ of its stream waveform.
        the corners, so the impulse area's excess is dynamic (R36), not a
        static cubic.
      - ``transfer`` bench (``static_inl`` row at every corner)
+
+Review of the third landing
+---------------------------
+
+The circuit of revision 86f18ac was run from clean clones, its edge, density
+and stream figures were put through the project's own modulator and
+``sndr_db`` one term at a time, and the linearity plan and the model were
+checked by reading and arithmetic with the same modulator. R38 to R41 come
+from the run and its figures, R42 to R46 from that check, and R47 from trials
+of the density bench on the schematic array.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 33 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R38
+     - The documents weighed only the gain term of the transition density
+       (67.5 dB). The zero-level charge of -3.8 uA per transition a clock at
+       tt, added alone to the designed filter's output of the project's
+       stream, gives 51.5 dB.
+     - high
+     - The model carries the whole charge of a transition, q0 + qn·n +
+       q1·y + q2·|y|, and prints the SNDR of each term alone at every
+       corner; the open list, the datasheet and the design failures state
+       each cost. The row stays open (44.5 to 47.3 dB), and its cure is the
+       next work.
+     - ``model`` bench (``sndr`` row at every corner, open), ``make
+       model-check``
+   * - R39
+     - The pd bench's operating point followed an unrelated netlist change:
+       with a 7-bit count it fell back to a transient at ff_hot, and CI
+       failed.
+     - medium
+     - Every state node of the sequencer's cells gets a nodeset from its
+       reset state, written from the gate netlist, and the rail check covers
+       those nodes. On a copy with the 7-bit count the operating point is now
+       found (1.3175 uA); nodesets on the latch nodes alone were not enough.
+     - ``pd`` bench (``pd_current`` row), its stimulus tests
+   * - R40
+     - The kick bench ended by time-out at tt and ff_hot and failed its
+       operating point at the ss crossings, so its figures were three
+       circuits old.
+     - low
+     - The kick bench and its table were removed. The wake bench prints the
+       line's excursion and its residue 20 ns after the drivers' release at
+       every corner.
+     - ``wake`` bench (``kick_mv``, ``kick_residue_mv``), ``make crossed``
+   * - R41
+     - The neighbours act through the charge of a transition (36 ps still,
+       61 ps against, mean over the units at code 0, tt), which a model with
+       one delay a tap cannot see; the pattern spread was priced by a white
+       estimate instead.
+     - high
+     - The model carries a charge per switching neighbour, qn, read from the
+       delay-line patterns with the neighbours still and against. The
+       pattern spread, about 2 dB of SNDR at 123 ps, is not bought with
+       active power.
+     - ``model`` bench (``qn_ps``, ``sndr_qn_db``)
+   * - R42
+     - The plan's figures for each term alone each held the quantizer
+       (83.2 dB), so the budget did not add up: with thermal noise and gain
+       noise the budgeted terms give about 74 dB, not 80.
+     - medium
+     - The terms are budgeted together in the model, and every run prints
+       the SNDR with no term, with each term alone and with each noise
+       alone. The stretch row of 80 dB is out of reach unless the noise
+       reaches 88 dB.
+     - ``model`` bench (``sndr_*_db``), ``sndr_stretch`` printed
+   * - R43
+     - A model with q0 + q1·y fitted on one polarity of the level pattern
+       prints 77 dB at ss_cold where the two measured parts give 52.4 dB.
+     - high
+     - q2·|y| is in the model, and the level pattern is played at +96 and at
+       -96 units of code, so the odd and even parts separate.
+     - ``model`` bench (``q1_ppm``, ``q2_ppm``), the extraction's test with
+       a known even term
+   * - R44
+     - The density streams drive every tap with the same bits, so the
+       neighbours switch in the same direction, a state that the delay line
+       never makes.
+     - medium
+     - q0 and qn come from delay-line patterns (neighbours still and
+       against); the density bench stays outside CI as a cross-check.
+     - ``model`` bench
+   * - R45
+     - A longer switch lowers the lv nmos's threshold, so at the same W/L it
+       needs 40 to 97 mV less Vgs and raises the common-source node toward a
+       low output at ff.
+     - medium
+     - open: length only with the width that keeps Vgs, and the saturation
+       inequality written for ff and ss_cold.
+       The DC sweep of the on switch's margin comes with the cure of q1 and
+       is on the open list (``switch_saturation``).
+     - DC sweep of the on switch (not built)
+   * - R46
+     - A model bench that reran the density streams, the impulse, a release,
+       the tap currents and the edge patterns at three corners would add 41
+       to 49 CPU minutes to CI, beyond 150.
+     - medium
+     - The edge rows read the model bench's own edge runs, the edge bench is
+       gone, the density bench stays outside CI, and the line's time
+       constant comes from a small-signal run.
+     - CPU sum that ``.ci/run`` prints (Run time)
+   * - R47
+     - On the schematic array the cells alone give q1 of -18,567 to
+       -22,604 ppm; the budget of 2,000 ppm needs a tenth of today's
+       charge on the common-source node times its tracking of the output.
+     - high
+     - open: less capacitance on the node first, and a cascode above each
+       switch only if the symmetric drawing and the smaller node leave SNDR
+       under its row.
+     - ``model`` bench (``q1_ppm``, ``sndr_q1_db``), density bench in both
+       polarities
