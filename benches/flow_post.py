@@ -57,9 +57,17 @@ def flow_figures(folder):
     antennas = single_value((folder / "route_checks.log").read_text(), "antenna_nets")
     if antennas < 0 or antennas != int(antennas):
         raise ValueError(f"antenna count {antennas}")
+    logs = {corner: (folder / f"timing_{corner}.log").read_text() for corner in CORNERS}
+    # slew, capacitance and fanout violators at either corner
+    electrical = 0
+    for corner in CORNERS:
+        count = single_value(logs[corner], "electrical_violations")
+        if count < 0 or count != int(count):
+            raise ValueError(f"electrical violation count {count} at the {corner} corner")
+        electrical += int(count)
     figures = {"drc_violations": drc, "antenna_violations": int(antennas),
-               "violations": drc + int(antennas)}
-    corners = {corner: slacks((folder / f"timing_{corner}.log").read_text()) for corner in CORNERS}
+               "electrical_violations": electrical, "violations": drc + int(antennas) + electrical}
+    corners = {corner: slacks(logs[corner]) for corner in CORNERS}
     for name in SLACKS:
         for corner in CORNERS:
             figures[name.replace("_ns", f"_{corner}_ns")] = corners[corner][name]

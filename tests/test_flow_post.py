@@ -22,7 +22,8 @@ def test_flow_figures_known_answer(run):
     figures = flow_figures(run)
     assert figures["drc_violations"] == 3
     assert figures["antenna_violations"] == 2
-    assert figures["violations"] == 5
+    assert figures["electrical_violations"] == 1
+    assert figures["violations"] == 6
     assert figures["setup_slack_ns"] == pytest.approx(0.67572, abs=1e-5)
     assert figures["hold_slack_ns"] == pytest.approx(0.12864, abs=1e-5)
     assert figures["setup_slack_fast_ns"] == pytest.approx(2.04648, abs=1e-5)
@@ -49,6 +50,8 @@ def test_clean_layout_counts_zero(run):
     (run / "drc.rpt").write_text("")
     text = (run / "route_checks.log").read_text()
     (run / "route_checks.log").write_text(text.replace("antenna_nets 2", "antenna_nets 0"))
+    text = (run / "timing_fast.log").read_text()
+    (run / "timing_fast.log").write_text(text.replace("electrical_violations 1", "electrical_violations 0"))
     assert flow_figures(run)["violations"] == 0
 
 
@@ -67,6 +70,8 @@ def test_missing_report_fails(run, name):
     ("timing_slow.log", "hold_slack_ns 0.3743711002721268", "hold_slack_ns 0.37ns"),
     ("route_checks.log", "antenna_nets 2", "antenna_nets"),
     ("route_checks.log", "antenna_nets 2", "antenna_nets -1"),
+    ("timing_slow.log", "electrical_violations 0", "electrical_violations"),
+    ("timing_fast.log", "electrical_violations 1", "electrical_violations 1.5"),
     ("drc.rpt", "\tbbox = (44.9750", "\tbox = (44.9750"),
     ("drc.rpt", "violation type: Short\n\tsrcs: net:_089_", "\tsrcs: net:_089_"),
 ])
@@ -96,5 +101,5 @@ def test_script_prints_figures(run):
     result = subprocess.run([sys.executable, "-m", "benches.flow_post", str(run)], cwd=ROOT,
                             capture_output=True, text=True)
     assert result.returncode == 0
-    assert "violations = 5" in result.stdout.splitlines()
+    assert "violations = 6" in result.stdout.splitlines()
     assert "setup_slack_ns = 0.6757" in result.stdout.splitlines()
