@@ -138,9 +138,10 @@ def small_signal(folder, zero_level, celsius):
     }
 
 
-def edge_runs(folder, units, vdd):
+def edge_runs(folder, units, vdd, static_unit_current):
     """Currents, switch delays and transition charges of the four patterns,
-    and the edge rows' figures."""
+    and the edge rows' figures. Each run's static level is checked against
+    the unit current of the static tap runs."""
     taps = sorted(units)
     gates = [f"v(xdut.xdac.{side}{tap})" for tap in taps for side in ("sp", "sn")]
     runs = {}
@@ -163,7 +164,7 @@ def edge_runs(folder, units, vdd):
         times, columns, edges, current = runs[name]
         first, last = WINDOWS[name]
         static = value_at(times, current, 0)
-        extract.check_level(static, pattern, units, unit_current)
+        extract.check_level(static, pattern, units, static_unit_current)
         rows.append(extract.charge_row(pattern, units, first, last))
         charges.append(extract.window_charge(times, current, edges, first, last, static))
 
@@ -211,7 +212,7 @@ def main():
     small = small_signal(folder, zero_level, celsius)
     # the patterns' codes count the units that the static runs found on each
     # driven tap, so that a tap wired to another's units is read as wired
-    edges = edge_runs(folder, {tap: weights[tap] for tap in units}, vdd)
+    edges = edge_runs(folder, {tap: weights[tap] for tap in units}, vdd, unit_current)
     # a stream's neighbours are sometimes still and sometimes switch against,
     # so each tap takes the mean of both patterns; with the still pattern's
     # crossings alone the model's stopband was 3.2 dB under the transistors'

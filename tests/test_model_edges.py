@@ -39,7 +39,7 @@ def test_edge_figures_known_answer(tmp_path, sign, high, low):
     write_run(tmp_path, "against", 306e-12 + sign * 5e-12, 306e-12 - sign * 5e-12)
     write_run(tmp_path, "level", 300e-12 + sign * high, 300e-12 - sign * high)
     write_run(tmp_path, "level_low", 300e-12 + sign * low, 300e-12 - sign * low)
-    figures = edge_runs(tmp_path, WEIGHTS, 1.2)
+    figures = edge_runs(tmp_path, WEIGHTS, 1.2, UNIT)
     assert figures["asymmetry_ps"] == pytest.approx(14.0, abs=0.3)
     assert figures["pattern_spread_ps"] == pytest.approx(6.0, abs=0.1)
     rising, falling = figures["delays"]["still"][11]
@@ -51,4 +51,11 @@ def test_edge_figures_fail_without_a_run(tmp_path):
     write_run(tmp_path, "against", 300e-12, 300e-12)
     write_run(tmp_path, "level", 300e-12, 300e-12)
     with pytest.raises(ValueError):
-        edge_runs(tmp_path, WEIGHTS, 1.2)
+        edge_runs(tmp_path, WEIGHTS, 1.2, UNIT)
+
+
+def test_edge_run_off_the_static_unit_current_fails(tmp_path):
+    for name in PATTERNS:
+        write_run(tmp_path, name, 300e-12, 300e-12)
+    with pytest.raises(ValueError):
+        edge_runs(tmp_path, WEIGHTS, 1.2, 1.05 * UNIT)
