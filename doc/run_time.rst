@@ -5,23 +5,25 @@ The kit's PSP model costs about 13 us a device evaluation here, so the cost
 of a run is its device count times its Newton iterations. The whole circuit
 holds about 2,300 transistors besides the sequencer, and the extracted array
 adds 1,260 devices and about 6,200 capacitors where the schematic had 768
-active devices. Every bench runs with KLU. A CI machine may have two cores,
-so the simulation CPU of the whole of CI is held to at most 120 minutes, and
-the run pinned to two cores (``taskset -c 0,1 bash .ci/run``, which signoff
-follows, since it counts the cores that it may use) to 75 minutes.
+active devices. Every transient runs with KLU. A CI machine may have two
+cores, so the simulation CPU of the whole of CI is held to at most 150
+minutes, and the run pinned to two cores (``taskset -c 0,1 bash .ci/run``,
+which signoff follows, since it counts the cores that it may use) to 90
+minutes.
 
 Sign-off run
 ------------
 
-The clean-clone run of revision 411d8a8, ``taskset -c 0,1 bash .ci/run``
-with an empty HOME and ``../shared`` beside it, took 56.6 minutes and
-printed 107.2 minutes of user and 0.6 minutes of system CPU for all that it
-ran (``times``). It ended in SIGNOFF PASS for ``signoff/ventap_array.toml``
-and SIGNOFF OPEN for ``signoff/ventap.toml``, with exit 0. The Python tests
-took 45 s and the array's configuration about a minute. The spec check of
-``signoff/ventap.toml`` took 52.7 minutes and its planted faults 2.3
-minutes. With two cores, two runs share them at a time, so each run's time
-from the start of its deck to the end of its log is close to its CPU:
+The clean-clone run of revision 431ba2f, ``taskset -c 0,1 bash .ci/run``
+with an empty HOME and ``../shared`` beside it, took 89.4 minutes and
+printed 164.5 minutes of user and 1.0 minutes of system CPU for all that it
+ran (``times``). That is within the 90 minutes for two cores, but over the
+150 minutes of CPU, which stays on the open list (``ci_time``). It ended in
+SIGNOFF PASS for ``signoff/ventap_array.toml`` and SIGNOFF OPEN for
+``signoff/ventap.toml``, with exit 0. The Python tests took 3.1 minutes, the
+spec check of ``signoff/ventap.toml`` 74.3 minutes and its planted faults
+10.5 minutes. With two cores, two runs share them at a time, so each run's
+time from the start of its deck to the end of its log is close to its CPU:
 
 .. list-table::
    :header-rows: 1
@@ -32,54 +34,61 @@ from the start of its deck to the end of its log is close to its CPU:
      - Sum
    * - ``wake``, three corners, 2 us lead-in in power-down and 0.7 us after release
      - 3
-     - 12.4 to 15.1 min
-     - 41.7 min
+     - 13.2 to 16.6 min
+     - 45.6 min
+   * - ``model``, three corners: static and small-signal runs, four edge patterns, the transistor impulse and the model's records
+     - 3
+     - 11.1 to 12.3 min
+     - 34.6 min
    * - ``stream``, tt, 180 periods with the sequencer's clock-gate cell
      - 1
-     - 22.3 min
-     - 22.3 min
+     - 24.5 min
+     - 24.5 min
    * - ``taps``, tt, 30 seeds of 25 states of 4 us
      - 30
-     - 0.4 to 0.6 min
-     - 15.6 min
+     - 0.6 to 0.8 min
+     - 19.6 min
    * - ``impulse``, three corners
      - 3
-     - 3.5 to 4.7 min
-     - 12.1 min
-   * - ``edge``, three corners
-     - 3
-     - 2.3 to 2.8 min
-     - 7.7 min
+     - 4.3 to 5.0 min
+     - 14.0 min
+   * - ``release``, ss_cold and ff_hot
+     - 2
+     - 1.2 and 1.8 min
+     - 2.9 min
    * - ``transfer``, three corners
      - 3
      - 0.7 to 1.0 min
-     - 2.5 min
+     - 2.7 min
+   * - ``flow``, the sequencer through the OpenROAD flow on one core
+     - 1
+     - 1.8 min
+     - 1.8 min
    * - ``pd`` and ``leak``, ff_hot
      - 2
-     - 1.1 and 0.2 min
-     - 1.3 min
-   * - planted faults, ``pd`` and ``leak`` at ff_hot
-     - 2
-     - 2.2 and 0.2 min
-     - 2.5 min
+     - 1.2 and 0.3 min
+     - 1.5 min
+   * - ``seq``, Icarus
+     - 1
+     - 0.7 min
+     - 0.7 min
+   * - planted faults: ``model`` at tt, ``pd`` and ``leak`` at ff_hot, ``seq``
+     - 4
+     -
+     - 10.5 min on two cores
 
-Against the clean-clone run of revision 259bc24 (195 minutes of simulation
-CPU, and 119 minutes pinned to two cores), three benches were made cheaper,
-each measured against its own deck at one corner and kept only where its
-figures moved by less than 0.05 dB, 0.1% and 0.5 ns (design failures, "Run
-cost of the taps, stream and wake benches" and its second pass). The stream
-bench holds only the sequencer's clock-gate cell, disabled as after ready,
-because the rest of the gate netlist is static after ready and leaks
-0.038 uA at tt (the ``seq_idle`` bench, run once by ``signoff sim
-benches/seq_idle.toml seq_idle --corner tt``), which the stream power leaves
-out. The wake bench takes a 40 ns step limit in its unclocked lead-in and
-starts the clock three periods before release, and its lead-in grew from
-1.5 us to 2 us because at ff_hot the line still moved by 59 uV in the last
-200 ns of the shorter one. The taps bench reads states of 4 us with a
-one-state step limit and trtol 100. The edge and transfer benches are new.
-The whole run is within the aims of 120 minutes of CPU and 75 minutes on two
-cores. The specification's aim of 30 minutes was not shown, since no run on
-eight cores was timed for this revision.
+Against the run of revision 411d8a8 (107.8 minutes of CPU), the model bench
+added 34.6 minutes and its planted fault about 11, and the edge bench's
+7.7 minutes left, since the edge rows now read the model bench's own edge
+runs. The model bench's ngspice runs took 1.2 to 1.8 minutes for the static
+and small-signal deck, 4.3 to 4.9 for the four edge patterns and 4.6 to 4.9
+for the transistor impulse at each corner, and the model's eight records and
+its impulse about a minute with its Verilator build. The transistor impulse
+repeats the impulse bench's deck, because no bench reads another's results.
+The wake, stream, taps and impulse benches ran 9 to 26% longer than in the
+run of 411d8a8 with unchanged decks, on a machine where other runs shared
+the remaining cores. The specification's aim of 30 minutes was not shown,
+since no run on eight cores was timed.
 
 Cost of a clock period
 ----------------------
