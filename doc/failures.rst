@@ -495,6 +495,13 @@ load header, took 72.8 minutes and 213.1 minutes of CPU. The stream run took
 53.0 minutes and the wake runs 23.1 to 25.7 minutes each, so both aims are
 still missed, and the stream bench's gate netlist is the largest cost left.
 
+With the model bench the clean-clone run of revision 431ba2f pinned to two
+cores took 89.4 minutes and 165.5 minutes of CPU, against aims of 90 and
+150. The model bench costs 11.1 to 12.3 minutes a corner and its planted
+fault one more run at tt, and a third of each run is the transistor impulse,
+which repeats the impulse bench's deck because no bench reads another's
+results. The CPU aim stays open (``ci_time``).
+
 
 Rise-fall asymmetry and neighbour-dependent timing
 --------------------------------------------------
