@@ -16,7 +16,7 @@ from benches.impulse_post import response as impulse_response
 from ventap import TAPS
 from ventap import extract, model
 from ventap.benchdata import read_point, read_table, value_at
-from ventap.edge import charge_asymmetry, code, pattern_spread, switch_delays, tap_asymmetries
+from ventap.edge import charge_asymmetry, code, pattern_spread, switch_delays, tap_asymmetries, window_charge
 from ventap.skew import clock_edges
 from ventap.spectra import BAND_HZ, impulse_stopband_db
 from ventap.stimulus import PERIOD_S
@@ -166,7 +166,7 @@ def edge_runs(folder, units, vdd, static_unit_current):
         static = value_at(times, current, 0)
         extract.check_level(static, pattern, units, static_unit_current)
         rows.append(extract.charge_row(pattern, units, first, last))
-        charges.append(extract.window_charge(times, current, edges, first, last, static))
+        charges.append(window_charge(times, current, edges, first, last, static))
 
         asymmetry = charge_asymmetry(times, current, edges, first, last, static, unit_current, pattern, units)
         if name.startswith("level"):

@@ -6,7 +6,7 @@ import pytest
 
 from ventap import TAPS, UNITS
 from ventap import extract
-from ventap.edge import switch_delays, tap_bit
+from ventap.edge import switch_delays, tap_bit, window_charge
 
 CASES = Path(__file__).parent / "cases"
 PERIOD = 3.90625e-9
@@ -48,7 +48,7 @@ def extracted_terms(terms, runs=PATTERNS):
         static = current[0]
         extract.check_level(static, pattern, DESIGN, UNIT)
         rows.append(extract.charge_row(pattern, DESIGN, first, last))
-        charges.append(extract.window_charge(times, current, edges, first, last, static))
+        charges.append(window_charge(times, current, edges, first, last, static))
     return extract.transition_charges(rows, charges)
 
 
@@ -110,7 +110,7 @@ def test_patterns_that_cannot_separate_the_terms_fail():
 def test_window_charge_outside_the_edges_fails():
     times, current, edges = synthetic_run(PATTERNS["still"], 6, (0, 0, 0, 0))
     with pytest.raises(ValueError):
-        extract.window_charge(times, current, edges, 2, 7, 0.0)
+        window_charge(times, current, edges, 2, 7, 0.0)
 
 
 def test_tap_weights_read_back():

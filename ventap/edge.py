@@ -57,6 +57,15 @@ def window_mean(times, values, start, stop):
     return float(np.sum(np.diff(grid) * (samples[1:] + samples[:-1]) / 2) / (stop - start))
 
 
+def window_charge(times, current, edges, first, last, static):
+    """Charge of the differential current beyond its static value from
+    clock edge first to clock edge last."""
+    if not 0 <= first < last < len(edges):
+        raise ValueError(f"edges {first} to {last} are not inside the {len(edges)} clock edges")
+    start, stop = edges[first], edges[last]
+    return (window_mean(times, current, start, stop) - static) * (stop - start)
+
+
 def charge_asymmetry(times, current, edges, first, last, static, unit_current, pattern, weights):
     """Mean rise less fall delay of the units that switch from edges first to
     last - 1, from the charge that the differential current (toward the taps
@@ -74,7 +83,7 @@ def charge_asymmetry(times, current, edges, first, last, static, unit_current, p
                 for tap, units in weights.items())
     if rises == 0 or rises != falls:
         raise ValueError("the pattern must switch as many units up as down")
-    lost = (static - window_mean(times, current, edges[first], edges[last])) * (edges[last] - edges[first])
+    lost = -window_charge(times, current, edges, first, last, static)
     return lost / (2 * unit_current * rises)
 
 

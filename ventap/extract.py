@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from ventap import TAPS, UNITS
-from ventap.edge import tap_bit, window_mean
+from ventap.edge import tap_bit
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
@@ -89,15 +89,6 @@ def charge_row(pattern, weights, first, last):
             neighbours = len(switched & {tap - 1, tap + 1})
             row += weights[tap] * np.array([1.0, neighbours, level, abs(level)])
     return row
-
-
-def window_charge(times, current, edges, first, last, static):
-    """Charge of the differential current beyond its static value from
-    clock edge first to clock edge last."""
-    if not 0 <= first < last < len(edges):
-        raise ValueError(f"edges {first} to {last} are not inside the {len(edges)} clock edges")
-    start, stop = edges[first], edges[last]
-    return (window_mean(times, current, start, stop) - static) * (stop - start)
 
 
 def transition_charges(rows, charges):
