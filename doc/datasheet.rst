@@ -9,7 +9,9 @@ flip-flops, and each tap's driver steers that tap's integer number of
 is the filtered stream, 300 uA full scale a side. The filter is the DAC
 itself, so mismatch only moves its response, and there is no amplifier to
 settle after power-down. A small sequencer brings the IP out of power-down
-and raises ``ready`` once the output has settled.
+and raises ``ready`` a set number of clocks after the release, by which the
+output has settled at the default boost at every sign-off corner; "Wake-up"
+names a case at the least boost where it has not.
 
 .. image:: ventap_array.png
 
@@ -58,7 +60,9 @@ Pins
        ``vss`` while ``pd`` is high
    * - ``ready``
      - out
-     - high once the output has settled after a release of ``pd``
+     - high W + 29 clocks after a release of ``pd`` ("Wake-up"); it counts
+       clocks and does not watch the output, which at wake_cycles 64 has not
+       always settled by then
 
 Operating conditions
 --------------------
@@ -142,22 +146,28 @@ clock.
 Each count has one clock of uncertainty from the synchronizer. At the default
 of 96, unmute comes 0.39 us and ready 0.49 us after release, and ready never
 comes later than 158 clocks (0.617 us) after release. Data before ``ready``
-leaves the output muted or still settling, so a packet starts once ``ready``
-is high. ``pd`` may rise at any time, boost included.
+leaves the output muted or still settling, so a packet starts no earlier than
+``ready``. At the default of 96 the output was within its band before
+``ready`` at every sign-off corner ("Electrical characteristics"). ``pd`` may
+rise at any time, boost included.
 
 The least wake_cycles of 64 is set at ss_cold, where the gate line itself sets
 the wake (it comes within 0.5 mV only 0.32 to 0.35 us after release whatever
 the boost), so a shorter boost lets ready rise before the output has settled.
-The greatest, 128, is set at ff_hot, where the unmute edge throws the line to
--13.4 mV for a moment, and at long wake_cycles the line is still -0.66 mV off
-when ready rises. The wake bench with the least wake_cycles at the two
-crossings where the kick replica follows the supply least well is in
-"Crossed corners".
+At wake_cycles 64, slow transistors with best-case passives at 1.08 V and
+-20 C raised ready before the output was within 0.5% of its final value, so
+there ready does not mark a settled output. The default of 96 was not run at
+that crossing. The greatest, 128, is set at ff_hot, where the unmute edge
+throws the line to -13.4 mV for a moment, and at long wake_cycles the line is
+still -0.66 mV off when ready rises. The wake bench with the least
+wake_cycles at the two crossings where the kick replica follows the supply
+least well is in "Crossed corners".
 
 .. list-table:: Wake at wake_cycles below the default (``signoff sim`` on a
    copy of revision 4a8cb19 with the bench's ``wake_cycles`` changed, extracted
    array, before the load header; the row marked "header" is the same run at
-   ss_cold on a copy of revision a829bf7)
+   ss_cold on a copy of revision a829bf7; both figures as in "Electrical
+   characteristics")
    :header-rows: 1
 
    * - wake_cycles
@@ -263,19 +273,21 @@ Electrical characteristics
      - 297.35 uA
      - 309.08 uA
      - CI run, ``impulse``, extracted
-   * - Wake-up, release to 0.5% of final, wake_cycles 96
+   * - Wake-up, release until the output is within 0.5% of its value 0.7 us
+       after release, both averaged over one clock period, wake_cycles 96
      - 1 us max (0.5 us stretch)
      - 0.415 us
      - 0.411 us
      - 0.415 us
      - CI run, ``wake``, extracted
-   * - Ready after the output's last entry into the band
+   * - Ready after the output's last entry into that band
      - 0 ns min
      - 71.7 ns
      - 75.2 ns
      - 71.0 ns
      - CI run, ``wake``, extracted
-   * - Gate line within 0.5 mV of final, after release
+   * - Gate line, release until within 0.5 mV of its value 0.7 us after
+       release
      -
      - 0.420 us
      - 0.394 us
@@ -490,7 +502,10 @@ the wake at the least wake_cycles of 64 left ready 74.8 ns (ss, 1.32 V, -20 C)
 and 79.0 ns (ff, 1.08 V, 85 C) after the output's last entry into its band
 (``make crossed MIN_WAKE_CYCLES=64`` at revision 696e75f, before the
 sequencer's clamp and the replica's hold while unmuted, extracted array). The
-table, with the runs that failed, is in "Crossed corners".
+table, with the runs that failed, is in "Crossed corners". The wake at
+wake_cycles 64 with slow transistors and best-case passives at 1.08 V and
+-20 C failed, as "Wake-up" says; ``make crossed`` does not run the wake at
+that crossing.
 
 Sign-off
 --------

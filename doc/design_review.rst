@@ -562,3 +562,22 @@ of the density bench on the schematic array.
        under its row.
      - ``model`` bench (``q1_ppm``, ``sndr_q1_db``), density bench in both
        polarities
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 33 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R48
+     - At wake_cycles 64, ss transistors, best-case passives, 1.08 V, -20 C,
+       ready rose before the output entered its band.
+     - low
+     - The datasheet says ready does not mark a settled output there.
+     - no bench; sign-off runs wake_cycles 96

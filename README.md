@@ -36,8 +36,8 @@ with their reasons.
 | Stopband, fs/8 to fs/2, whole circuit | 40 dB min | 45.22 dB | 45.85 dB | 44.45 dB | CI run, `impulse`, extracted |
 | Stopband from tap currents, worst of 30 seeds | 36 dB min | 39.78 dB | | | CI run, `taps` |
 | Full-scale current a side | 285 to 315 uA | 306.03 uA | 297.35 uA | 309.08 uA | CI run, `impulse`, extracted |
-| Wake-up, release to 0.5% of final, wake_cycles 96 | 1 us max (0.5 us stretch) | 0.415 us | 0.411 us | 0.415 us | CI run, `wake`, extracted |
-| Ready after the output's last entry into the band | 0 ns min | 71.7 ns | 75.2 ns | 71.0 ns | CI run, `wake`, extracted |
+| Wake-up, release until the output is within 0.5% of its value 0.7 us after release, both averaged over one clock period, wake_cycles 96 | 1 us max (0.5 us stretch) | 0.415 us | 0.411 us | 0.415 us | CI run, `wake`, extracted |
+| Ready after the output's last entry into that band | 0 ns min | 71.7 ns | 75.2 ns | 71.0 ns | CI run, `wake`, extracted |
 | Power-down current, worse of all ones and all zeros | 2 uA max |  |  | 1.340 uA | CI run, `pd` |
 | Active power, -6 dBFS stream | 1.5 mW max | 1.144 mW |  |  | CI run, `stream`, extracted |
 | Stream error against the designed filter, to fs/32 | -40 dB max | -49.21 dB |  |  | CI run, `stream`, extracted |
